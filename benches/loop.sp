@@ -1,5 +1,6 @@
 arrayramp gain-stage loop gains at gain 3, differential and common mode, hold and calibration
 .include ../cells/bias.spice
+.include ../cells/ota_bias.spice
 .include ../cells/ota_core.spice
 .include ../cells/comparator.spice
 
@@ -25,7 +26,9 @@ rhalf 0 half 1k
 xbh vdd 0 hib_int hib_ota hib_dly bias
 xhm1 hib_int hib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 xhm2 hib_dly hib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
-xh vdd 0 hinp hinn houtp houtn hvcmi hib_ota c1 c2 hcmfb hcmctl t0 t1 t2 t3 t4 t5 half ota_core
+xhr vdd 0 hib_ota hvcp hvtail hvbpref hvcm hvcmi hiref ota_bias
+xh vdd 0 hinp hinn houtp houtn c1 c2 hcmfb hcmctl t0 t1 t2 t3 t4 t5 half
++ hib_ota hvcp hvtail hvbpref hvcm hiref ota_core
 vhdp hinp hnp dc 0 ac 0.5
 vhdn hinn hnn dc 0 ac 0.5 180
 vhcm hcmctl hcmfb dc 0 ac 0
@@ -45,7 +48,9 @@ xhcmp vdd 0 houtp houtn 0 hcmp comparator
 xbc vdd 0 cib_int cib_ota cib_dly bias
 xcm1 cib_int cib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 xcm2 cib_dly cib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
-xc vdd 0 cinp cinn coutp coutn cvcmi cib_ota c1 c2 ccmfb ccmctl t0 t1 t2 t3 t4 t5 half ota_core
+xcr vdd 0 cib_ota cvcp cvtail cvbpref cvcm cvcmi ciref ota_bias
+xc vdd 0 cinp cinn coutp coutn c1 c2 ccmfb ccmctl t0 t1 t2 t3 t4 t5 half
++ cib_ota cvcp cvtail cvbpref cvcm ciref ota_core
 vcdp cinp cnp dc 0 ac 0.5
 vcdn cinn cnn dc 0 ac 0.5 180
 vccm ccmctl ccmfb dc 0 ac 0
@@ -66,9 +71,9 @@ bhfn hfn 0 v=v(hvcmi)+0.5*(v(houtp)-v(houtn))
 rhfp hfp hnp 100meg
 rhfn hfn hnn 100meg
 rhx hx hvcmi 100meg
-bhcm hcmdc 0 v=0.5*(v(houtp)+v(houtn))-v(xh.vcm)+v(xh.vbpref)
+bhcm hcmdc 0 v=0.5*(v(houtp)+v(houtn))-v(hvcm)+v(hvbpref)
 rhcm hcmdc hcmfb 20meg
-bccm ccmdc 0 v=0.5*(v(coutp)+v(coutn))-v(xc.vcm)+v(xc.vbpref)
+bccm ccmdc 0 v=0.5*(v(coutp)+v(coutn))-v(cvcm)+v(cvbpref)
 rccm ccmdc ccmfb 20meg
 
 * The calibration state is open loop at DC, so a servo through 1 TH brings

@@ -54,7 +54,7 @@ bfp fp 0 v=v(xpga.vcmi)+0.5*(v(outn)-v(outp))
 bfn fn 0 v=v(xpga.vcmi)+0.5*(v(outp)-v(outn))
 rfp fp vgp 100meg
 rfn fn vgn 100meg
-bcm cmdc 0 v=0.5*(v(outp)+v(outn))-v(xpga.xota.vcm)+v(xpga.xota.vbpref)
+bcm cmdc 0 v=0.5*(v(outp)+v(outn))-v(xpga.vcm)+v(xpga.vbpref)
 rcmdc cmdc cmfb 20meg
 cop outp 0 1p
 con outn 0 1p

@@ -1,5 +1,6 @@
 arrayramp gain-stage settling at gain 10, 0.5 V differential output step
 .include ../cells/bias.spice
+.include ../cells/ota_bias.spice
 .include ../cells/ota_core.spice
 .include ../cells/comparator.spice
 
@@ -34,7 +35,9 @@ rt0 0 t0 1k
 rhalf 0 half 1k
 
 * OTA core with the ADC and comparator loads
-xdut vdd 0 inp inn outp outn vcmi ib_ota c1 c2 cmfb cmfb t0 t1 t2 t3 t4 t5 half ota_core
+xref vdd 0 ib_ota vcp vtail vbpref vcm vcmi iref ota_bias
+xdut vdd 0 inp inn outp outn c1 c2 cmfb cmfb t0 t1 t2 t3 t4 t5 half
++ ib_ota vcp vtail vbpref vcm iref ota_core
 cop outp 0 1p
 con outn 0 1p
 xcmp vdd 0 outp outn 0 cmp comparator

@@ -1,5 +1,6 @@
 arrayramp trim DAC coverage, ota_core offset at codes 0, 31, 32 and 63, and the half-step unit
 .include ../cells/bias.spice
+.include ../cells/ota_bias.spice
 .include ../cells/ota_core.spice
 .include ../cells/comparator.spice
 
@@ -45,7 +46,9 @@ vhalf halfs 0 {vdd*hv}
 rhalf halfs half 1k
 
 * OTA core, loaded by the ADC and the comparator, CMFB loop closed
-xdut vdd 0 inp inn outp outn vcmi ib_ota c1 c2 cmfb cmfb t0 t1 t2 t3 t4 t5 half ota_core
+xref vdd 0 ib_ota vcp vtail vbpref vcm vcmi iref ota_bias
+xdut vdd 0 inp inn outp outn c1 c2 cmfb cmfb t0 t1 t2 t3 t4 t5 half
++ ib_ota vcp vtail vbpref vcm iref ota_core
 cop outp 0 1p
 con outn 0 1p
 xcmp vdd 0 outp outn cmpclk cmp comparator

@@ -1,61 +1,14 @@
-* Gain-stage OTA core with trim DAC and references
-*
-* This is the block that is drawn. Once drawn, it is signed off on its own in
-* signoff/ota_core.toml (kind analog) with the rows settling, pm_diff and pm_cm
-* at every corner, the extracted block placed in the PGA's capacitors,
-* switches and output load, since layout capacitance at the outputs and the
-* folding nodes moves all three.
+* Gain-stage OTA core with trim DAC
 
 .include gates.spice
 .include ota.spice
 .include trim_dac.spice
 
-.subckt ota_core vdd vss inp inn outp outn vcmi ib c1 c2 cmfb cmctl t0 t1 t2 t3 t4 t5 half
+.subckt ota_core vdd vss inp inn outp outn c1 c2 cmfb cmctl t0 t1 t2 t3 t4 t5 half
++ vbn vcp vtail vbpref vcm iref
 
-* input diode, cascoded like the sinks
-xnbc ib vcn nb vss sg13_lv_nmos w=6.4u l=1u ng=1 $ cascode density of the core, so nb sits at the folding-node voltage
-xnb nb ib vss vss sg13_lv_nmos w=6u l=2.4u ng=2 $ 2 uA, two 3 um fingers like every mirror here, since narrow-width shifts spoil the ratios in weak inversion at slow
-
-* tail reference, 2 uA
-xnt nt ib vss vss sg13_lv_nmos w=6u l=2.4u ng=2
-xntc vtail vcn nt vss sg13_lv_nmos w=6.4u l=1u ng=1
-xpt vtail vtail vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-
-* nMOS cascode bias, 1 uA
-xpn vcn vtail vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xvcn vcn vcn vss vss sg13_lv_nmos w=0.5u l=3u ng=1 $ holds the mirror drains near the folding-node voltage
-
-* pMOS cascode bias, 1 uA
-xnp np ib vss vss sg13_lv_nmos w=3u l=2.4u ng=1
-xnpc vcp vcn np vss sg13_lv_nmos w=3.2u l=1u ng=1
-xvcp vcp vcp vdd vdd sg13_lv_pmos w=0.7u l=2u ng=1
-
-* top source reference for the CMFB, 2 uA
-xnr nr ib vss vss sg13_lv_nmos w=6u l=2.4u ng=2
-xnrc vbpref vcn nr vss sg13_lv_nmos w=6.4u l=1u ng=1
-xprc vbpref vcp qr vdd sg13_lv_pmos w=9.6u l=1u ng=1
-xpr qr vbpref vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2 $ 2 uA, two thirds of a top source
-
-* trim DAC reference, 1 uA
-xnd nd ib vss vss sg13_lv_nmos w=3u l=2.4u ng=1
-xndc iref vcn nd vss sg13_lv_nmos w=3.2u l=1u ng=1
-
-* input common mode, 2 uA
-xnm vcmi ib vss vss sg13_lv_nmos w=6u l=2.4u ng=2
-xpm vcmi vcmi vdd vdd sg13_lv_pmos w=0.5u l=3u ng=1 $ weak diode, vcmi 0.25 V at slow and 0.37 V at fast, the tail keeps over 0.3 V
-xcm vcmi vss cap_cmim w=25u l=25u
-
-* output common-mode reference, VDD/2
-xh1 vcm vcm vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
-xh2 vss vss vcm vcm sg13_lv_pmos w=0.5u l=4u ng=1 $ own well at its source, so both diodes see the same bias
-
-* amplifier and trim
-xota vdd vss inp inn outp outn foldp foldn cmfb cmctl c1 c2 vcm vbpref vtail ib vcp ota
+* amplifier with its CMFB, and the trim
+xota vdd vss inp inn outp outn foldp foldn cmfb cmctl c1 c2 vcm vbpref vtail vbn vcp ota
 xdac vdd vss foldp foldn iref t0 t1 t2 t3 t4 t5 half trim_dac
-
-* wire loads
-xcw1 vcmi vss cparasitic c=10f
-xcw2 vcm vss cparasitic c=5f
-xcw3 vbpref vss cparasitic c=5f
 
 .ends ota_core

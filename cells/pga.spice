@@ -1,6 +1,7 @@
 * Switched-capacitor PGA with passive double sampling
 
 .include gates.spice
+.include ota_bias.spice
 .include ota_core.spice
 
 * Sample delay cell
@@ -95,8 +96,10 @@ xp a onb b vdd sg13_lv_pmos w=20u l=0.13u ng=8
 .subckt pga vdd vss vin vref outp outn vgp vgn ainp ainn cmfb cmctl ib_ota ib_dly
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold
 
-* OTA with trim DAC
-xota vdd vss ainp ainn outp outn vcmi ib_ota c1 c2 cmfb cmctl t0 t1 t2 t3 t4 t5 half ota_core
+* OTA with trim DAC and its references
+xref vdd vss ib_ota vcp vtail vbpref vcm vcmi iref ota_bias
+xota vdd vss ainp ainn outp outn c1 c2 cmfb cmctl t0 t1 t2 t3 t4 t5 half
++ ib_ota vcp vtail vbpref vcm iref ota_core
 
 * CMFB phases, refreshed only while the outputs are shorted
 * Each c2 edge kicks the outputs by their difference times the CMFB
