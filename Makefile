@@ -40,3 +40,12 @@ signoff: deps rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# draw the OTA core from its netlists, with a picture of it for the documents
+.PHONY: layout lvs-kit
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/ota_core.py --gds $(BUILD)/gds/ota_core.gds --png doc/ota_core_layout.png
+
+# compare the drawn OTA core with its schematic in the kit's own LVS deck
+lvs-kit: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/kit_lvs.py --gds $(BUILD)/gds/ota_core.gds --out $(BUILD)/lvs_kit

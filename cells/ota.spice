@@ -69,16 +69,4 @@ xs7p sn1 p2b outn vdd sg13_lv_pmos w=0.5u l=1u ng=1
 xs8n sn2 p2 cmfb vss sg13_lv_nmos w=0.5u l=1u ng=1
 xs8p sn2 p2b cmfb vdd sg13_lv_pmos w=0.5u l=1u ng=1
 
-* wire loads
-xcw1 foldp vss cparasitic c=5f
-xcw2 foldn vss cparasitic c=5f
-xcw9 gcp vss cparasitic c=2f
-xcw10 gcn vss cparasitic c=2f
-xcw3 outp vss cparasitic c=10f
-xcw4 outn vss cparasitic c=10f
-xcw5 tail vss cparasitic c=5f
-xcw6 cmfb vss cparasitic c=3f
-xcw7 inp vss cparasitic c=3f
-xcw8 inn vss cparasitic c=3f
-
 .ends ota
