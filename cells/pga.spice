@@ -61,12 +61,17 @@ xc3c top b3 cap_cmim w=18.26u l=18.26u
 xc3d top b3 cap_cmim w=18.26u l=18.26u
 
 * bottom-plate sampling switches at vref (0.6 V)
-* 2/1 um a unit, long channel since |Vgs| is only 0.48 V at 1.08 V; about
-* 9 kOhm a unit at ss, 1.08 V, 0 C, so 5 ns with 0.5 pF.
-xs0 b0 samp vref vss sg13_lv_nmos w=6u l=1u ng=3
-xs1 b1 samp vref vss sg13_lv_nmos w=2u l=1u ng=1
-xs2 b2 samp vref vss sg13_lv_nmos w=4u l=1u ng=2
-xs3 b3 samp vref vss sg13_lv_nmos w=8u l=1u ng=4
+* The two banks open at different times into different source impedances
+* (the n bank still loads vin at the first sample, the p bank no longer does
+* at the second), so their channel charge splits differently. With 2/1 um a
+* unit that left 0.19 mV of input offset at the fast corner, after the trim.
+* 1/0.5 um a unit has a quarter of the channel charge; 0.5 um has the low
+* threshold of 1 um here, about 33 kOhm a unit at ss, 1.08 V, 0 C, so 16 ns
+* with 0.5 pF.
+xs0 b0 samp vref vss sg13_lv_nmos w=3u l=0.5u ng=3
+xs1 b1 samp vref vss sg13_lv_nmos w=1u l=0.5u ng=1
+xs2 b2 samp vref vss sg13_lv_nmos w=2u l=0.5u ng=2
+xs3 b3 samp vref vss sg13_lv_nmos w=4u l=0.5u ng=4
 
 * transfer switches at vcmi (0.35 V)
 * 1/0.13 um a unit, 0.7 V of gate drive at the virtual ground; about 3 kOhm a

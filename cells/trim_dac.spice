@@ -4,8 +4,8 @@
 
 .subckt trim_dac vdd vss foldp foldn iref t0 t1 t2 t3 t4 t5 half
 
-* unit reference, 31 unit fingers
-xref iref iref vdd vdd sg13_lv_pmos w=18.6u l=9u ng=31 $ 1 uA in, 32 nA a finger, which sets the step near 0.27 mV at tt; long L for matching
+* unit reference, 35 unit fingers
+xref iref iref vdd vdd sg13_lv_pmos w=21u l=9u ng=35 $ 1 uA in, 29 nA a finger, a step of 0.24 mV at tt and 0.31 mV at fast; long L for matching
 
 * binary units
 xu0 d0 iref vdd vdd sg13_lv_pmos w=0.6u l=9u ng=1 $ unit finger, 5.4 um2 keeps the mid-scale step within about 15 %
