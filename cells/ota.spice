@@ -10,10 +10,12 @@ xm1a foldp inp tail tail sg13_lv_pmos w=24u l=0.4u ng=4 $ weak inversion for gm/
 xm1b foldp inp tail tail sg13_lv_pmos w=24u l=0.4u ng=4
 xm2a foldn inn tail tail sg13_lv_pmos w=24u l=0.4u ng=4
 xm2b foldn inn tail tail sg13_lv_pmos w=24u l=0.4u ng=4
+xdm tail tail tail tail sg13_lv_pmos w=24u l=0.4u ng=4 $ row-end dummies of the quad, one finger at each end of both rows
 
 * folding sinks
 xn1 foldp vbn vss vss sg13_lv_nmos w=42u l=2.4u ng=14 $ 14 uA in moderate inversion to saturate near 0.12 V, 100 um2 for 0.4 mV sigma
 xn2 foldn vbn vss vss sg13_lv_nmos w=42u l=2.4u ng=14
+xdn vss vss vss vss sg13_lv_nmos w=6u l=2.4u ng=2 $ row-end dummies of the sinks
 
 * nMOS cascodes, gain-boosted
 xn3 outn gcp foldp vss sg13_lv_nmos w=16u l=1u ng=4 $ weak inversion at 3 uA, saturated above 0.1 V
@@ -36,6 +38,7 @@ xp4 outp vcp topn vdd sg13_lv_pmos w=24u l=1u ng=4
 * top sources under common-mode control
 xp1 topp cmctl vdd vdd sg13_lv_pmos w=12u l=1.2u ng=4 $ 3 uA in moderate inversion, gm a fifth of the pair
 xp2 topn cmctl vdd vdd sg13_lv_pmos w=12u l=1.2u ng=4
+xdp vdd vdd vdd vdd sg13_lv_pmos w=6u l=1.2u ng=2 $ row-end dummies of the top sources
 
 * phase buffers
 xb1 c1 p1 p1b vdd vss buf2

@@ -20,6 +20,9 @@ xu5 d5 iref vdd vdd sg13_lv_pmos w=19.2u l=9u ng=32
 * one unit into foldp alone is half a step.
 xh dh iref vdd vdd sg13_lv_pmos w=0.6u l=9u ng=1 $ one unit finger, matched to xu0
 
+* row-end dummies of the mirror
+xdr iref iref iref vdd sg13_lv_pmos w=1.2u l=9u ng=2
+
 * bit drivers
 xb0 t0 y0 yb0 vdd vss buf2
 xb1 t1 y1 yb1 vdd vss buf2

@@ -741,6 +741,8 @@ def check(chip, devices):
     for top, bottom, area in chip.capacitors:
         drawn["cap_cmim", top, bottom] += area
     for device in devices.values():
+        if device.model != "cap_cmim" and device.d == device.g == device.s:
+            continue
         if device.model == "cap_cmim":
             wanted[device.model, device.d, device.g] += device.w * device.l
         else:
