@@ -5,7 +5,6 @@ arrayramp trim DAC coverage, ota_core offset at codes 0, 31, 32 and 63, and the 
 .include ../cells/comparator.spice
 
 .param vdd=1.2
-.param code=32 hv=0
 
 * supply
 vdd vdd 0 pwl(0 0 2u {vdd})
@@ -25,24 +24,18 @@ bc2 c2s 0 v=(time < 3.5u) ? v(p2) : {vdd}
 rc1 c1s c1 1k
 rc2 c2s c2 1k
 
-* trim code, half-unit off
-.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
-vt0 t0s 0 {vdd*b0}
-rt0 t0s t0 1k
-vt1 t1s 0 {vdd*b1}
-rt1 t1s t1 1k
-vt2 t2s 0 {vdd*b2}
-rt2 t2s t2 1k
-vt3 t3s 0 {vdd*b3}
-rt3 t3s t3 1k
-vt4 t4s 0 {vdd*b4}
-rt4 t4s t4 1k
-vt5 t5s 0 {vdd*b5}
+* trim codes in five windows of one run: 32, 31, 0, 63, then 32 with the
+* half-step unit, which must move the offset by half a step against the code
+.param tw1=4.5u tw2=5.5u tw3=6.5u tw4=7.5u tend=8.5u
+vt5 t5s 0 pwl(0 {vdd} {tw1} {vdd} {tw1+2n} 0 {tw3} 0 {tw3+2n} {vdd})
+vtl tls 0 pwl(0 0 {tw1} 0 {tw1+2n} {vdd} {tw2} {vdd} {tw2+2n} 0 {tw3} 0 {tw3+2n} {vdd} {tw4} {vdd} {tw4+2n} 0)
+vhalf halfs 0 pwl(0 0 {tw4} 0 {tw4+2n} {vdd})
 rt5 t5s t5 1k
-* half-step unit, off except in the last run
-vhalf halfs 0 {vdd*hv}
+rt4 tls t4 1k
+rt3 tls t3 1k
+rt2 tls t2 1k
+rt1 tls t1 1k
+rt0 tls t0 1k
 rhalf halfs half 1k
 
 * OTA core, loaded by the ADC and the comparator, CMFB loop closed
@@ -62,41 +55,40 @@ einn inn vcmi dn 0 -0.5
 edn dn 0 outn outp 1
 
 .save v(dn) v(outp) v(outn)
-.options method=gear reltol=1e-4
+.options method=gear
+
+.tran 2n {tend} 0 25n
 
 .control
 set num_threads=1
+run
 
-* run each code on the same mismatch draw
-foreach c 0 31 32 63
-  alterparam code=$c
-  reset
-  tran 2n 4.5u 0 25n
-  meas tran dbg_dn avg v(dn) from=4u to=4.5u
-  let vos_code = -dbg_dn*1000
-  set vos_$c = "$&vos_code"
-  echo "dbg_vos_code_$c = $&vos_code"
-end
-
-* code 32 again with the half-step unit on, which must move the offset by
-* half a step against the code
-alterparam code=32
-alterparam hv=1
-reset
-tran 2n 4.5u 0 25n
-meas tran dbg_dn avg v(dn) from=4u to=4.5u
-let vos_half = -dbg_dn*1000
+* offset in each window, after 0.5 us of settling
+meas tran dbg_dn32 avg v(dn) from=4u to=4.5u
+meas tran dbg_dn31 avg v(dn) from=5u to=5.5u
+meas tran dbg_dn0 avg v(dn) from=6u to=6.5u
+meas tran dbg_dn63 avg v(dn) from=7u to=7.5u
+meas tran dbg_dnhalf avg v(dn) from=8u to=8.5u
+let vos_32 = -dbg_dn32*1000
+let vos_31 = -dbg_dn31*1000
+let vos_0 = -dbg_dn0*1000
+let vos_63 = -dbg_dn63*1000
+let vos_half = -dbg_dnhalf*1000
+echo "dbg_vos_code_0 = $&vos_0"
+echo "dbg_vos_code_31 = $&vos_31"
+echo "dbg_vos_code_32 = $&vos_32"
+echo "dbg_vos_code_63 = $&vos_63"
 echo "dbg_vos_half_32 = $&vos_half"
 
 * figures
-let vos_mv = ($vos_31 + $vos_32)/2
-let step_mv = $vos_32 - $vos_31
-let half_span_mv = ($vos_63 - $vos_0)/2
+let vos_mv = (vos_31 + vos_32)/2
+let step_mv = vos_32 - vos_31
+let half_span_mv = (vos_63 - vos_0)/2
 let cover_ratio = vos_mv/half_span_mv
 print vos_mv
 print step_mv
 print cover_ratio
-let half_ratio = ($vos_32 - vos_half)/step_mv
+let half_ratio = (vos_32 - vos_half)/step_mv
 print half_ratio
 echo "dbg_half_span_mv = $&half_span_mv"
 quit
