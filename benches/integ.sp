@@ -59,6 +59,15 @@ let gain_error_pct = 100 * vos / (v(vcmint) - v(vsense))
 let dbg_vos_uv = vos * 1e6
 print dbg_ibias_ua dbg_vos_uv gain_error_pct
 
+* Measure the loop gains only in a run without mismatch. The phase margin is
+* judged at each corner's plain run, and the 30 mismatch samples of the gain
+* error would repeat the same sweep to no use.
+let mismatch = abs(@n.xint800.xmo.nsg13_lv_nmos[delvto])
+echo "dbg_mismatch_delvto = $&mismatch"
+if mismatch > 0
+  quit
+end
+
 * measure the loop gain of every state
 ac dec 40 10 1g
 foreach case rst20 rst800 int20 int800 hld20 hld800
