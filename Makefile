@@ -6,7 +6,7 @@ VVP := $(BUILD)/rtl/arrayramp_ctrl.vvp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps convert test check signoff clean
+.PHONY: all rtl deps convert test check signoff clean layout rules lvs-kit cal30 seeds crossings
 
 all: rtl
 
@@ -26,13 +26,13 @@ convert: deps rtl
 	signoff sim signoff/arrayramp.toml convert --corner tt --out $(BUILD)/convert
 	$(PYTHON) scripts/plot_convert.py $$(dirname $$(find $(BUILD)/convert -name convert_waves.txt | head -1)) $(BUILD)/convert.png
 
-# run the script and logic tests, then every sign-off configuration
-test: check signoff
+# run the script and logic tests, the layout checks of our own, then every sign-off configuration
+test: check rules lvs-kit signoff
 
 check: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
@@ -42,10 +42,38 @@ clean:
 	rm -rf $(BUILD)
 
 # draw the OTA core from its netlists, with a picture of it for the documents
-.PHONY: layout lvs-kit
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/ota_core.py --gds $(BUILD)/gds/ota_core.gds --png doc/ota_core_layout.png
 
 # compare the drawn OTA core with its schematic in the kit's own LVS deck
 lvs-kit: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/kit_lvs.py --gds $(BUILD)/gds/ota_core.gds --out $(BUILD)/lvs_kit
+
+# measure the latch-up distance and the wide-line spaces on the drawn OTA core
+rules: layout
+	$(PYTHON) scripts/rules.py $(BUILD)/gds/ota_core.gds --cell ota_core
+
+# Long runs outside CI. Each writes its summary into records/, which is committed.
+
+# calibration bench, 30 mismatch samples at the fast corner
+cal30: deps rtl layout
+	mkdir -p records
+	signoff sim signoff/arrayramp.toml cal --corner fast --samples 30 --out $(BUILD)/cal30 | tee $(BUILD)/cal30.txt
+	$(PYTHON) scripts/record.py --title "cal, 30 samples at the fast corner (make cal30)" $(BUILD)/cal30.txt > records/cal30.txt
+
+# offset benches on two more draws of the mismatch samples, at the slow and fast corners
+SEEDS := 1 2
+seeds: deps rtl layout
+	mkdir -p records
+	for seed in $(SEEDS); do \
+	  signoff sim signoff/arrayramp.toml cal trim --corner slow,fast --seed $$seed --out $(BUILD)/seed$$seed | tee $(BUILD)/seed$$seed.txt; \
+	done
+	$(PYTHON) scripts/record.py --title "cal and trim, seeds $(SEEDS), slow and fast corners (make seeds)" $(foreach seed,$(SEEDS),$(BUILD)/seed$(seed).txt) > records/seeds.txt
+
+# shortest bench of each block at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
+crossings: deps rtl layout
+	mkdir -p records
+	signoff sim sweeps/crossings.toml startup integ comparator trim settle loop cal --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
+	$(PYTHON) scripts/record.py --title "block benches at the crossings (make crossings)" $(BUILD)/crossings.txt > records/crossings.txt
+

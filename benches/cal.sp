@@ -5,7 +5,6 @@ arrayramp gain-stage offset before and after the start-up calibration, gain 3
 .include ../cells/ctrl.spice
 
 .param vdd=1.2
-.option reltol=1e-4
 .param tu1=6u tu2=7u tu3=10u trstn=12u
 .param tconv=61u treset=3u tint=1u thold=3u tlead=0.5u
 .param tend={tconv+treset+tint+thold}
@@ -38,11 +37,16 @@ rg2 0 gain2 1k
 
 * Sample once with the trim at its reset code, before rst_n is released. The
 * logic holds the code at 32 and both sample triggers low in reset, so the
-* test fixture ORs its own triggers onto them for this conversion alone.
-va1 a1t 0 pwl(0 0 {tu1} 0 {tu1+2n} {vdd} {tu3} {vdd} {tu3+2n} 0)
-va2 a2t 0 pwl(0 0 {tu2} 0 {tu2+2n} {vdd} {tu3} {vdd} {tu3+2n} 0)
-ba1 a1 0 v=max(v(a1l), v(a1t))
-ba2 a2 0 v=max(v(a2l), v(a2t))
+* test fixture ORs its own triggers onto them for this conversion alone,
+* through kit-transistor gates.
+va1 a1t0 0 pwl(0 0 {tu1} 0 {tu1+2n} {vdd} {tu3} {vdd} {tu3+2n} 0)
+ra1 a1t0 a1t 1k
+va2 a2t0 0 pwl(0 0 {tu2} 0 {tu2+2n} {vdd} {tu3} {vdd} {tu3+2n} 0)
+ra2 a2t0 a2t 1k
+xor1 a1l a1t a1n vdd 0 nor2
+xor2 a1n a1 vdd 0 inv4
+xor3 a2l a2t a2n vdd 0 nor2
+xor4 a2n a2 vdd 0 inv4
 
 * bias, gain stage, comparator and logic
 xbias vdd 0 ib_int ib_ota ib_dly bias
