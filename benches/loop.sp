@@ -1,150 +1,224 @@
-arrayramp gain-stage loop gains at gain 3, differential and common mode, hold and calibration
+arrayramp PGA loop gains at gain 3, differential and common mode, hold and calibration
 .include ../cells/bias.spice
-.include ../cells/ota_bias.spice
-.include ../cells/ota_core.spice
+.include ../cells/pga.spice
 .include ../cells/comparator.spice
 
 .param vdd=1.2
 
-* supply, at its final value for the operating point
-vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+* set the supply
+vdd vdd 0 {vdd}
 
-* CMFB held in the phase that puts the switched capacitors on the outputs
-rc1 0 c1 1k
-rc2 vdd c2 1k
+* One PGA at gain 3 with its bias, loads and control lines, frozen by the
+* logic levels of a1, a2 and pshort (0 or 1). Each copy has its own sources,
+* so the copies share nothing but the supply.
+.subckt loop_case vdd vss a1_level=0 a2_level=0 pshort_level=0
 
-* trim at mid-scale, half-unit off
+* drive the reference and the integrator output
+vref vref0 vss 0.6
+rref vref0 vref 50
+cref vref vss 1n
+vin vin0 vss 0.6
+rin vin0 vin 200
+
+* hold the clock low, gain 3 and the trim at mid-scale
+va1 a10 vss {a1_level*vdd}
+ra1 a10 a1 1k
+va2 a20 vss {a2_level*vdd}
+ra2 a20 a2 1k
+vps ps0 vss {pshort_level*vdd}
+rps ps0 pshort 1k
+rclk vss clk 1k
+rg0 vss g0 1k
+rg1 vss g1 1k
+rg2 vss g2 1k
 rt5 vdd t5 1k
-rt4 0 t4 1k
-rt3 0 t3 1k
-rt2 0 t2 1k
-rt1 0 t1 1k
-rt0 0 t0 1k
-rhalf 0 half 1k
+rt4 vss t4 1k
+rt3 vss t3 1k
+rt2 vss t2 1k
+rt1 vss t1 1k
+rt0 vss t0 1k
+rhalf vss half 1k
 
-* hold state: C2 across, three units of Cs to the joined top plates
-xbh vdd 0 hib_int hib_ota hib_dly bias
-xhm1 hib_int hib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
-xhm2 hib_dly hib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
-xhr vdd 0 hib_ota hvcp hvtail hvbpref hvcm hvcmi hiref ota_bias
-xh vdd 0 hinp hinn houtp houtn c1 c2 hcmfb hcmctl t0 t1 t2 t3 t4 t5 half
-+ hib_ota hvcp hvtail hvbpref hvcm hiref ota_core
-vhdp hinp hnp dc 0 ac 0.5
-vhdn hinn hnn dc 0 ac 0.5 180
-vhcm hcmctl hcmfb dc 0 ac 0
-xhc2p houtp hnn cap_cmim w=18.25u l=18.25u
-xhc2n houtn hnp cap_cmim w=18.25u l=18.25u
-xhs1 hnp hx cap_cmim w=18.25u l=18.25u
-xhs2 hnp hx cap_cmim w=18.25u l=18.25u
-xhs3 hnp hx cap_cmim w=18.25u l=18.25u
-xhs4 hnn hx cap_cmim w=18.25u l=18.25u
-xhs5 hnn hx cap_cmim w=18.25u l=18.25u
-xhs6 hnn hx cap_cmim w=18.25u l=18.25u
-chop houtp 0 1p
-chon houtn 0 1p
-xhcmp vdd 0 houtp houtn 0 hcmp comparator
+* bias the PGA and load the integrator output
+xbias vdd vss ib_int ib_ota ib_dly bias
+xmload ib_int ib_int vss vss sg13_lv_nmos w=2u l=2u ng=1
 
-* calibration state: inputs tied to vcmi through 2 kOhm, C2 still across
-xbc vdd 0 cib_int cib_ota cib_dly bias
-xcm1 cib_int cib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
-xcm2 cib_dly cib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
-xcr vdd 0 cib_ota cvcp cvtail cvbpref cvcm cvcmi ciref ota_bias
-xc vdd 0 cinp cinn coutp coutn c1 c2 ccmfb ccmctl t0 t1 t2 t3 t4 t5 half
-+ cib_ota cvcp cvtail cvbpref cvcm ciref ota_core
-vcdp cinp cnp dc 0 ac 0.5
-vcdn cinn cnn dc 0 ac 0.5 180
-vccm ccmctl ccmfb dc 0 ac 0
-xcc2p coutp cnn cap_cmim w=18.25u l=18.25u
-xcc2n coutn cnp cap_cmim w=18.25u l=18.25u
-rctp cnp ctp 2k
-rctn cnn ctn 2k
-ccop coutp 0 1p
-ccon coutn 0 1p
-xccmp vdd 0 coutp coutn 0 ccmp comparator
+* load the PGA with the ADC and the comparator
+xpga vdd vss vin vref outp outn vgp vgn ainp ainn cmfb cmctl ib_ota ib_dly
++ clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga
+cop outp vss 1p
+con outn vss 1p
+xcmp vdd vss outp outn cmp_clk cmp comparator
+rcc vss cmp_clk 1k
 
-* Bench DC paths. The switched-capacitor nodes have no DC path of their own,
-* so each gets one through 20 MOhm or more, at least 100 times the impedance
-* of its capacitors at the crossovers. The common-mode path holds the charge
-* that the CMFB capacitors keep in steady state.
-bhfp hfp 0 v=v(hvcmi)+0.5*(v(houtn)-v(houtp))
-bhfn hfn 0 v=v(hvcmi)+0.5*(v(houtp)-v(houtn))
-rhfp hfp hnp 100meg
-rhfn hfn hnn 100meg
-rhx hx hvcmi 100meg
-bhcm hcmdc 0 v=0.5*(v(houtp)+v(houtn))-v(hvcm)+v(hvbpref)
-rhcm hcmdc hcmfb 20meg
-bccm ccmdc 0 v=0.5*(v(coutp)+v(coutn))-v(cvcm)+v(cvbpref)
-rccm ccmdc ccmfb 20meg
+* break the loops, with the DC servos in series
+* The gates on the far side of each break load it, so a voltage injection
+* alone reads the margin high, by about 4 degrees in the differential loop
+* and 21 to 27 degrees in the common-mode loop. Each break therefore also
+* takes a current injection, and the two are combined.
+vdp ainp sp dc 0 ac 0.5
+vdn ainn sn dc 0 ac 0.5 180
+esp sp vgp servo 0 0.5
+esn sn vgn servo 0 -0.5
+iip vss ainp dc 0 ac 0
+iin vss ainn dc 0 ac 0 180
+vcm cmctl sc dc 0 ac 0
+esc sc cmfb servo_cm 0 1
+iic vss cmctl dc 0 ac 0
 
-* The calibration state is open loop at DC, so a servo through 1 TH brings
-* its outputs to balance. It is open at every frequency of the sweep.
-bcsv csvs 0 v=-(v(coutp)-v(coutn))
-lcsv csvs csv 1t
-ccsv csv 0 1
-ectp ctp cvcmi csv 0 0.5
-ectn ctn cvcmi csv 0 -0.5
+* balance the outputs at DC
+* Both loops are open at DC in the frozen states. The differential servo
+* balances the outputs, and the common-mode servo moves cmctl by the output
+* common mode less vcm, as the CMFB capacitors do in steady state. Each acts
+* through 1 TH and 1 F, a corner near 0.16 uHz, so it is open at every
+* frequency of the sweep.
+bsv sv0 vss v=-(v(outp)-v(outn))
+lsv sv0 servo 1t
+csv servo vss 1
+bsc sc0 vss v=0.5*(v(outp)+v(outn))-v(xpga.vcm)
+lsc sc0 servo_cm 1t
+csc servo_cm vss 1
 
-.options method=gear reltol=1e-4
+* give the floating nodes DC paths
+* Each node goes to the level that the switches last left on it. The
+* crossovers lie between 3.3 and 5.8 MHz, where the virtual grounds see
+* about 2 pF (14 to 24 kOhm), cmfb 0.6 pF (46 to 80 kOhm), the joined top
+* plates 10 pF (3 to 5 kOhm) and a floating bottom plate at least Cu (55 to
+* 96 kOhm), so 20 MOhm is at least 200 times that impedance. In hold nothing
+* but switch leakage sets the top plates and the bottom plates of the unused
+* segments, so their paths reach into the PGA by hierarchical name, as do
+* the paths to its references.
+rvgp vgp xpga.vcmi 20meg
+rvgn vgn xpga.vcmi 20meg
+rcmfb cmfb xpga.vbpref 20meg
+rxp xpga.xp vref 20meg
+rxn xpga.xn vref 20meg
+rbp1 xpga.xbankp.b1 vref 20meg
+rbp2 xpga.xbankp.b2 vref 20meg
+rbp3 xpga.xbankp.b3 vref 20meg
+rbn1 xpga.xbankn.b1 vref 20meg
+rbn2 xpga.xbankn.b2 vref 20meg
+rbn3 xpga.xbankn.b3 vref 20meg
+.ends loop_case
+
+* hold after the second sample: transfer on, ties and output short off
+xhold vdd 0 loop_case a1_level=1 a2_level=1 pshort_level=1
+
+* calibration, open-loop phase: ties on, C2 across, output short off
+xcal vdd 0 loop_case a1_level=0 a2_level=0 pshort_level=0
+
+* save the probed nodes and break currents
+.save v(xhold.vgp) v(xhold.vgn) v(xhold.ainp) v(xhold.ainn)
+.save v(xhold.cmfb) v(xhold.cmctl)
+.save v(xcal.vgp) v(xcal.vgn) v(xcal.ainp) v(xcal.ainn)
+.save v(xcal.cmfb) v(xcal.cmctl)
+.save i(v.xhold.vdp) i(v.xhold.vdn) i(v.xhold.vcm)
+.save i(v.xcal.vdp) i(v.xcal.vdn) i(v.xcal.vcm)
+
+* Gmin stepping fails at the slow corner and takes two thirds of the run
+* before source stepping finds the operating point, so it is left out. Each
+* analysis starts from a reset, because source stepping can fail from the
+* state that an earlier analysis leaves.
+.options method=gear gminsteps=0
 
 .control
 set num_threads=1
 
-* differential loops
+* inject into the differential loops, voltage then current
 ac dec 40 100k 1g
-let th = -(v(hnp)-v(hnn))/(v(hinp)-v(hinn))
-let tc = -(v(cnp)-v(cnn))/(v(cinp)-v(cinn))
-let th_db = db(th)
-let tc_db = db(tc)
-let th_ph = 180/pi*cph(th)
-let tc_ph = 180/pi*cph(tc)
-meas ac dbg_fc_diff_hold when th_db=0 fall=1
-meas ac dbg_ph_diff_hold find th_ph at=dbg_fc_diff_hold
-let pm_hold = 180+dbg_ph_diff_hold
-echo "dbg_pm_diff_hold = $&pm_hold"
+set diff_v = $curplot
+let tv_diff_hold = -(v(xhold.vgp)-v(xhold.vgn))/(v(xhold.ainp)-v(xhold.ainn))
+let tv_diff_cal = -(v(xcal.vgp)-v(xcal.vgn))/(v(xcal.ainp)-v(xcal.ainn))
+reset
+foreach case xhold xcal
+  alter @v.{$case}.vdp[acmag] = 0
+  alter @v.{$case}.vdn[acmag] = 0
+  alter @i.{$case}.iip[acmag] = 0.5
+  alter @i.{$case}.iin[acmag] = 0.5
+end
+ac dec 40 100k 1g
+set diff_i = $curplot
+let iy = i(v.xhold.vdp)-i(v.xhold.vdn)
+let ti_diff_hold = iy/(1-iy)
+let iy = i(v.xcal.vdp)-i(v.xcal.vdn)
+let ti_diff_cal = iy/(1-iy)
 
-* the calibration loop never reaches unity when 2 pi GBW R C2 is small
-let pm_diff = pm_hold
-meas ac dbg_peak_diff_cal max tc_db
+* inject into the common-mode loops, voltage then current
+reset
+foreach case xhold xcal
+  alter @v.{$case}.vdp[acmag] = 0
+  alter @v.{$case}.vdn[acmag] = 0
+  alter @v.{$case}.vcm[acmag] = 1
+end
+ac dec 40 100k 1g
+set cm_v = $curplot
+let tv_cm_hold = -v(xhold.cmfb)/v(xhold.cmctl)
+let tv_cm_cal = -v(xcal.cmfb)/v(xcal.cmctl)
+reset
+foreach case xhold xcal
+  alter @v.{$case}.vdp[acmag] = 0
+  alter @v.{$case}.vdn[acmag] = 0
+  alter @i.{$case}.iic[acmag] = 1
+end
+ac dec 40 100k 1g
+let iy = i(v.xhold.vcm)
+let ti_cm_hold = iy/(1-iy)
+let iy = i(v.xcal.vcm)
+let ti_cm_cal = iy/(1-iy)
+
+* combine the injections
+let tv_diff_hold = {$diff_v}.tv_diff_hold
+let tv_diff_cal = {$diff_v}.tv_diff_cal
+let ti_diff_hold = {$diff_i}.ti_diff_hold
+let ti_diff_cal = {$diff_i}.ti_diff_cal
+let tv_cm_hold = {$cm_v}.tv_cm_hold
+let tv_cm_cal = {$cm_v}.tv_cm_cal
+foreach loop diff_hold diff_cal cm_hold cm_cal
+  let t_{$loop} = (tv_{$loop}*ti_{$loop}-1)/(tv_{$loop}+ti_{$loop}+2)
+end
+
+* take the margins
+* The calibration state's differential loop never reaches unity while
+* 2 pi GBW R C2 is small, so it has no margin to take. Every other loop must
+* cross, and a missing crossing fails its measure.
+let gain_db = db(t_diff_cal)
+meas ac dbg_peak_diff_cal max gain_db
+set loops = ( diff_hold cm_hold cm_cal )
 if dbg_peak_diff_cal > 0
-  meas ac dbg_fc_diff_cal when tc_db=0 fall=1
-  meas ac dbg_ph_diff_cal find tc_ph at=dbg_fc_diff_cal
-  let pm_cal = 180+dbg_ph_diff_cal
-  echo "dbg_pm_diff_cal = $&pm_cal"
-  if pm_cal < pm_hold
-    let pm_diff = pm_cal
+  set loops = ( $loops diff_cal )
+end
+foreach loop $loops
+  let gain_db = db(t_{$loop})
+  let phase = 180/pi*cph(t_{$loop})
+  meas ac dbg_fc_{$loop} when gain_db=0 fall=1
+  meas ac dbg_ph_{$loop} find phase at=dbg_fc_{$loop}
+  let margin = 180+dbg_ph_{$loop}
+  let dbg_pm_{$loop} = margin-360*floor((margin+180)/360)
+  print dbg_pm_{$loop}
+end
+
+* take the voltage injection alone, for comparison
+foreach loop diff_hold cm_hold cm_cal
+  let gain_db = db(tv_{$loop})
+  let phase = 180/pi*cph(tv_{$loop})
+  meas ac dbg_fcv_{$loop} when gain_db=0 fall=1
+  meas ac dbg_phv_{$loop} find phase at=dbg_fcv_{$loop}
+  let margin = 180+dbg_phv_{$loop}
+  let dbg_pmv_{$loop} = margin-360*floor((margin+180)/360)
+  print dbg_pmv_{$loop}
+end
+
+* report the smaller margin of each loop
+let pm_diff_deg = dbg_pm_diff_hold
+if dbg_peak_diff_cal > 0
+  if dbg_pm_diff_cal < pm_diff_deg
+    let pm_diff_deg = dbg_pm_diff_cal
   end
 end
-set pm_diff_value = "$&pm_diff"
-
-* common-mode loops
-alter @vhdp[acmag] = 0
-alter @vhdn[acmag] = 0
-alter @vcdp[acmag] = 0
-alter @vcdn[acmag] = 0
-alter @vhcm[acmag] = 1
-alter @vccm[acmag] = 1
-ac dec 40 100k 1g
-let mh = -v(hcmfb)/v(hcmctl)
-let mc = -v(ccmfb)/v(ccmctl)
-let mh_db = db(mh)
-let mc_db = db(mc)
-let mh_ph = 180/pi*cph(mh)
-let mc_ph = 180/pi*cph(mc)
-meas ac dbg_fc_cm_hold when mh_db=0 fall=1
-meas ac dbg_ph_cm_hold find mh_ph at=dbg_fc_cm_hold
-meas ac dbg_fc_cm_cal when mc_db=0 fall=1
-meas ac dbg_ph_cm_cal find mc_ph at=dbg_fc_cm_cal
-let pm_cm_hold = 180+dbg_ph_cm_hold
-let pm_cm_cal = 180+dbg_ph_cm_cal
-echo "dbg_pm_cm_hold = $&pm_cm_hold"
-echo "dbg_pm_cm_cal = $&pm_cm_cal"
-let pm_cm_deg = pm_cm_hold
-if pm_cm_cal < pm_cm_hold
-  let pm_cm_deg = pm_cm_cal
+let pm_cm_deg = dbg_pm_cm_hold
+if dbg_pm_cm_cal < pm_cm_deg
+  let pm_cm_deg = dbg_pm_cm_cal
 end
-
-* figures
-let pm_diff_deg = $pm_diff_value
 print pm_diff_deg
 print pm_cm_deg
 quit
