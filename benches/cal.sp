@@ -9,16 +9,21 @@ arrayramp gain-stage offset before and after the start-up calibration, gain 3
 .param tconv=61u treset=3u tint=1u thold=3u tlead=0.5u
 .param tend={tconv+treset+tint+thold}
 
-* supply, reference and a still integrator output (zero input change)
+* supply, reference decoupled by 1 nF with 1 Ohm of ESR, and a still integrator
+* output (zero input change)
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcm vcm0 0 0.6
 rcm vcm0 vcmint 50
-cdcm vcmint 0 1n
+cdcm vcmint dcm 1n
+rdcm dcm 0 1
 vin vin0 0 0.6
 rin vin0 vin 200
 
-* clock and start-up reset
-vclk clk0 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+* clock from the end of the supply ramp, and start-up reset
+* A clock that swings above a supply still ramping drives the gates past
+* their rails, which no pad allows, and stopped the run with "timestep too
+* small" at the clk node.
+vclk clk0 0 pulse(0 {vdd} 2u 2n 2n 248n 500n)
 rclk clk0 clk 1k
 vrn rstn0 0 pwl(0 0 {trstn} 0 {trstn+2n} {vdd})
 rrn rstn0 rst_n 1k
@@ -60,7 +65,10 @@ cop outp 0 1p
 con outn 0 1p
 
 .save v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-.tran 2n {tend} 0 20n
+* Steps of at most 10 ns. The sample delay cells trip on a 3 V/us ramp,
+* and a 20 ns step crossed the trip inverter's gain region at once, which
+* stopped some runs with "timestep too small" at the second sample.
+.tran 2n {tend} 0 10n
 
 * untrimmed, then calibrated
 .meas tran vuntrim_p find v(outp) at={tu3-50n}

@@ -3,25 +3,24 @@ arrayramp linearity against sensor conductance, 350 k to 800 k, 6 us, gain 3
 
 .param vdd=1.2
 
-* A tighter tolerance than the default. At 1e-3 the whole channel stopped now
-* and then with "timestep too small" near a sample edge, at a different corner
-* after each small change (see the design notes).
-.option reltol=1e-4
 .param trstn=12u tstart=62u tint=6u treset=3u thold=2u tlead=0.5u
 .param tconv={treset+tint+thold}
 .param tend={tstart+5*tconv+0.2u}
 
-* supply and board references, decoupled at the pins
+* supply and board references, decoupled at the pins by 1 nF with 1 Ohm of ESR
 vdd vdd 0 pwl(0 0 2u {vdd})
 vcm vcm0 0 0.6
 rcm vcm0 vcmint 50
-cdcm vcmint 0 1n
+cdcm vcmint dcm 1n
+rdcm dcm 0 1
 vsn vsn0 0 0.5
 rsn vsn0 vsense 50
-cdsn vsense 0 1n
+cdsn vsense dsn 1n
+rdsn dsn 0 1
 vdp vdp0 0 0.6
 rdp vdp0 vdump 50
-cddp vdump 0 1n
+cddp vdump ddp 1n
+rddp ddp 0 1
 
 * five sensors equally spaced in conductance; the fifth is channel 0 with a
 * second resistor relayed in parallel on the test board
@@ -38,8 +37,11 @@ cp1 sens1 0 10p
 cp2 sens2 0 10p
 cp3 sens3 0 10p
 
-* clock and start-up reset
-vclk clk0 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+* clock from the end of the supply ramp, and start-up reset
+* A clock that swings above a supply still ramping drives the gates past
+* their rails, which no pad allows, and stopped the run with "timestep too
+* small" at the clk node.
+vclk clk0 0 pulse(0 {vdd} 2u 2n 2n 248n 500n)
 rclk clk0 clk 1k
 vrn rstn0 0 pwl(0 0 {trstn} 0 {trstn+2n} {vdd})
 rrn rstn0 rst_n 1k
@@ -69,7 +71,10 @@ cop outp 0 1p
 con outn 0 1p
 
 .save v(outp) v(outn) v(cal_done)
-.tran 2n {tend} 0 20n
+* Steps of at most 10 ns. The sample delay cells trip on a 3 V/us ramp,
+* and a 20 ns step crossed the trip inverter's gain region at once, which
+* stopped some runs with "timestep too small" at the second sample.
+.tran 2n {tend} 0 10n
 
 * held outputs, read just before each next reset
 .meas tran vout1_p find v(outp) at={tstart+1*tconv-50n}

@@ -16,8 +16,8 @@ rdref dref 0 1
 vin vin0 0 pwl(0 0 {tsup} 0.6 {tstep} 0.6 {tstep+5n} 0.65)
 rin vin0 vin 200
 
-* run the clock at 2 MHz
-vclk clk0 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+* run the clock at 2 MHz once the supply is up
+vclk clk0 0 pulse(0 {vdd} {tsup} 2n 2n 248n 500n)
 rclk clk0 clk 1k
 
 * reset until ta1, then sample at ta1 and ta2
