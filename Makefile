@@ -42,7 +42,7 @@ clean:
 	rm -rf $(BUILD)
 
 # draw the OTA core from its netlists, with a picture of it for the documents
-layout:
+layout: deps
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/ota_core.py --gds $(BUILD)/gds/ota_core.gds --png doc/ota_core_layout.png
 
 # compare the drawn OTA core with its schematic in the kit's own LVS deck

@@ -3,8 +3,33 @@
 .subckt ctrl vdd vss clk rst_n rst intg ch0 ch1 gain0 gain1 gain2 cmp int_rst park cal
 + sel0 sel1 sel2 sel3 a1 a2 g0 g1 g2 pshort cmp_clk t0 t1 t2 t3 t4 t5 half cal_done
 
+* input buffers, as the logic's own input gates
+* The bridges read a node that a kit gate drives rail to rail. Reading the
+* pins through their 1 kOhm source directly stopped a run with "timestep
+* too small" as the clock crossed the bridge's threshold.
+xib_clk clk clk_b vdd vss inv
+xob_clk clk_b clk_i vdd vss inv
+xib_rst_n rst_n rst_n_b vdd vss inv
+xob_rst_n rst_n_b rst_n_i vdd vss inv
+xib_rst rst rst_b vdd vss inv
+xob_rst rst_b rst_i vdd vss inv
+xib_intg intg intg_b vdd vss inv
+xob_intg intg_b intg_i vdd vss inv
+xib_ch0 ch0 ch0_b vdd vss inv
+xob_ch0 ch0_b ch0_i vdd vss inv
+xib_ch1 ch1 ch1_b vdd vss inv
+xob_ch1 ch1_b ch1_i vdd vss inv
+xib_gain0 gain0 gain0_b vdd vss inv
+xob_gain0 gain0_b gain0_i vdd vss inv
+xib_gain1 gain1 gain1_b vdd vss inv
+xob_gain1 gain1_b gain1_i vdd vss inv
+xib_gain2 gain2 gain2_b vdd vss inv
+xob_gain2 gain2_b gain2_i vdd vss inv
+xib_cmp cmp cmp_b vdd vss inv
+xob_cmp cmp_b cmp_i vdd vss inv
+
 * input bridges
-ainputs [clk rst_n rst intg ch0 ch1 gain0 gain1 gain2 cmp]
+ainputs [clk_i rst_n_i rst_i intg_i ch0_i ch1_i gain0_i gain1_i gain2_i cmp_i]
 + [dclk drst_n drst dintg dch0 dch1 dgain0 dgain1 dgain2 dcmp] ctrl_inputs
 .model ctrl_inputs adc_bridge in_low={vdd/2} in_high={vdd/2}
 

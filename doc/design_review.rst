@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build. Each finding works a concrete
+The plan was reviewed twice before and during the first build, and the first circuit once
+after it. Each finding works a concrete
 case through the plan, and names its failing case, its severity, the
 fix in the design, and the run that covers it. Runs are ``signoff run signoff/arrayramp.toml``
 rows unless stated otherwise; a row that is still unmet is listed in ``signoff/pending`` with its
@@ -150,3 +151,62 @@ Second review
        state (feedback factor 0.22 at gain 3). The loop bench takes the smaller margin of hold
        and of the calibration state.
      - ``loop``, every corner
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CI on a 2-core machine. One CI run took 195 CPU minutes (cal 156 s a sample over 24
+       samples, trim 18 s over 90 runs, integ 14 s over 93, inl 636 s and convert 422 s a
+       corner), about 100 minutes on two cores before the extracted block arrived.
+     - breaks CI's time
+     - The trim bench steps its five codes through one run at the default tolerance (3.8 s
+       against 24 s). The integrator's loop-gain sweep runs only in each corner's plain run,
+       not in the 90 mismatch samples of the gain error. The whole-channel benches run at the
+       default tolerance once three unclean nodes were mended (C2). No row or sample count was
+       dropped.
+     - ``time .ci/run`` on a clean clone (README); the CPU time of each bench is in the design
+       notes
+   * - C2
+     - Another draw of the mismatch samples stopped 2 of 16 cal runs at the slow and fast
+       corners with "timestep too small".
+     - breaks sign-off on a new seed
+     - Board decoupling with its ESR instead of an ideal 1 nF at the reference pins, the bench
+       clock started at the end of the supply ramp instead of driving gates past a ramping
+       rail, and steps of at most 10 ns across the sample delay cells' trip.
+     - ``make seeds`` (cal and trim, seeds 1 and 2, slow and fast), ``records/seeds.txt``
+   * - C3
+     - The fast corner reached 0.498 mV on another draw, against 0.5 mV. Half a trim step was
+       0.26 mV at the PGA input, and the conversion's own offset of -0.19 mV (unequal charge of
+       the bottom-plate switches at the two samples) moved the rounding point of the search by
+       0.35 of a step.
+     - no margin on offset_cal
+     - Bottom-plate switches of a quarter of the channel charge at the same resistance
+       (-0.034 mV left), and a 35-finger trim reference for an 11 % smaller step.
+     - ``cal`` at every corner, ``make cal30`` (``records/cal30.txt``) and ``make seeds``
+   * - C4
+     - The settle bench closed the loop with ideal switches standing in for the PGA's, and the
+       loop bench omitted them, so the switch resistance in the loop was never simulated.
+     - breaks the rule that no ideal element stands in the IP
+     - Both benches are built around the real ``pga``. Settling is timed from the PGA's own
+       transfer edge at gain 10 with a sampled 50 mV difference. The loop gains are broken at
+       ``vgp``/``ainp`` and ``cmfb``/``cmctl`` with the switches frozen in hold and in
+       calibration, with voltage and current injection combined, since a gate on the far side
+       of a capacitive node makes voltage injection alone read the common-mode margin about
+       22 degrees high.
+     - ``settle`` and ``loop``, every corner, in both configurations
+   * - C5
+     - The cal bench ORed its own sample triggers onto ``a1`` and ``a2`` with behavioural
+       ``max()`` sources, an ideal element driving the PGA.
+     - breaks the rule that no ideal element stands in the IP
+     - A kit-transistor NOR and inverter do the OR.
+     - ``cal``, every corner

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry names what failed while the first circuit was built, its cause and the fix. Figures
-come from schematic simulations at the typical corner unless another corner is named: from the
-bench that the entry names, or else from the block's own bench (startup, integ, trim, loop,
-settle) while the block was being built.
+Each entry names what failed while the circuit was built and closed over corners, mismatch and
+layout, its cause and the fix. Figures come from schematic simulations at the typical corner
+unless another corner or the extracted layout is named: from the bench that the entry names, or
+else from the block's own bench (startup, integ, trim, loop, settle) while the block was being
+built.
 
 Bias
 ----
@@ -102,6 +103,26 @@ Gain 6 % high with the real integrator
    The top plates are now joined a few ns before any bottom plate is switched onto the OTA, so
    both islands sit at one level and only a gain term of Cb/Cu (about 1.4 %) remains.
 
+Offset after calibration up to 0.36 mV at the fast corner
+   Another draw of the cal samples (seed 1) reached 0.358 mV at the fast corner, against 0.5 mV
+   and a wanted margin to 0.35 mV. Fixed codes next to the searched one, in the same samples,
+   showed two causes. The search itself is right: in a plain run at the fast corner the open-loop
+   zero that the comparator finds lies at code 31.51, where the trim bench puts the OTA's static
+   zero at 31.50, and the open loop reaches a gain of about 870 in its 13 cycles, so neither the
+   comparator nor the settling limits it. The conversion adds its own offset: with the OTA
+   balanced (code 32 with the half-step unit) one conversion read -0.19 mV at the PGA input,
+   -0.005 mV when both banks sampled at the same instant, and -0.19 to -0.21 mV for
+   integration times of 0.2 to 4 us. The bottom-plate switches of the two banks open at
+   different times into different source impedances, so their channel charge splits
+   differently. Over eight samples the closed-loop zero lay 0.35 of a step above the searched
+   code on average, which turns the rounding search into a near truncation. The second cause
+   is the step: 0.52 mV at the PGA input at the fast corner (0.35 mV at the OTA, referred by
+   1.49), with the mid-scale carry step between 0.45 and 0.61 mV. The bottom-plate switches are
+   now 1/0.5 um a unit instead of 2/1 um (a quarter of the channel charge, the same resistance,
+   since 0.5 um keeps the low threshold of 1 um), which leaves -0.034 mV, and the trim reference
+   has 35 unit fingers instead of 31, 11 % less step. The same two draws then gave 0.234 mV
+   (seed 0) and 0.256 mV (seed 1) at the fast corner (cal bench, schematic).
+
 Logic
 -----
 
@@ -110,6 +131,43 @@ First conversion read with the next conversion's gain
    would. The logic decoded both straight from the pins, so the PGA's segment enables changed
    under the held output and the first channel read wrong. Channel and gain are now taken while
    ``rst`` is high and held from its fall; the Icarus search test checks it.
+
+Layout of ota_core
+------------------
+
+Input pair without its own well
+   The script's first check of the drawn fingers against the schematic failed on the input pair,
+   whose body is its own source (tail). The pair rows now sit in an N-well of their own, tied to
+   tail.
+
+Metal1 area and notch errors
+   The first DRC run found 22 Metal1 area errors (M1.d, 0.09 um2) on one-contact gate bars only
+   0.29 um long, which are now at least 0.42 um, and a 25 nm Metal1 notch (M1.b) where the DAC
+   dummies' straps stopped short of the drain pad. The straps now cover the pad.
+
+Wires off the grid
+   Metal3, Via3 and Metal4 landed off the 5 nm grid where a pair of trunk columns was placed at
+   half an odd distance. Every computed coordinate is snapped to 5 nm. A Metal4 area error (M4.d)
+   where a capacitor's column met its first track within 0.3 um was fixed with columns of at
+   least 0.8 um.
+
+Block too tall
+   The first floorplan, with a track for every net in every channel and the capacitors in a band
+   of their own, was 86 x 165 um. Packed tracks, trunks assigned by row span and the capacitors
+   beside the CMFB rows brought it to 85.9 x 108.1 um (9281 um2).
+
+Folding nodes unequal and coupled
+   The first extraction gave foldp and foldn 87 and 73 fF with 19 fF between them, from parallel
+   tracks over the 84 um sink row and trunks 0.6 um apart. Trunks 3.8 um apart, each pair's
+   tracks mirrored about a supply track, centred steering cells and alternating cascodes gave 70
+   and 76 fF with 2.2 fF between them. The rest of the difference is the half-step unit, which
+   feeds foldp alone.
+
+Kit LVS deck kept the dummies
+   The kit's own LVS deck keeps shorted dummies, which signoff's LVS drops, so it reported the
+   row-end dummies of the input quad, the sinks, the top sources and the DAC mirror as unmatched.
+   The dummies are now devices of the schematic too (xdm, xdn, xdp in ota, xdr in trim_dac), so
+   both decks match and the simulation carries their junctions.
 
 Simulation
 ----------
@@ -144,6 +202,31 @@ Timestep too small in the whole-channel benches
    switches' junction leakage); a largest time step of 20 ns instead of 50 ns in convert, inl and
    cal; and reltol=1e-4 in convert and inl, as the offset benches already had. The tighter
    tolerance about doubles the CPU time of those two benches.
+
+Timestep too small on other draws of the samples
+   With reltol=1e-4, another draw of the cal samples stopped 2 of 16 runs at the slow and fast
+   corners. At the default tolerance the same failures came more often, which made them easy
+   to take apart. Three nodes were to blame, none of them a tolerance:
+
+   * The board decoupling of ``vcmint`` was an ideal 1 nF capacitor behind 50 Ohm. Three of 16
+     cal runs of seed 1 stopped at the second sample of the untrimmed conversion (7.14 and
+     7.15 us, fast, "trouble with node vcmint") or at 3.50 us (slow). Removing the capacitor or
+     giving it 1 Ohm of ESR let both finish; 100 pF without ESR and a larger gmin did not. Every
+     board decoupling capacitor of the benches now has 1 Ohm of ESR.
+   * The bench clock swung 0 to 1.08 V from time zero while the supply was still ramping, so it
+     drove the clock gates past their rails. One of 40 short runs (slow, seed 112) stopped at
+     0.81 us with "trouble with node clk". The clock now starts at the end of the supply ramp,
+     at 2 us, on the same phase as before.
+   * The sample delay cells discharge their capacitor at about 3 V/us, and one 20 ns step took
+     the trip inverter through its whole gain region. One run of seed 1 at the fast corner
+     stopped at the second sample (7.150 us) with the delay cell ``xd2`` mid-trip; the linearity
+     bench did the same at its fourth second sample at the fast corner (104.155 us). Steps of at
+     most 10 ns resolve the trip, and both finish.
+
+   With these three the whole-channel benches (cal, convert, inl) run at the default reltol,
+   which halves their CPU time (217 s against 113 s for one cal run at the fast corner, both
+   with 20 ns steps) and moves the offsets by under 1 uV. The 10 ns step moves them by under
+   10 uV. The runs on two more draws are recorded by ``make seeds`` in ``records/seeds.txt``.
 
 Noise bench aborted
    The ``.noise`` analyses named sources with no AC value, so ngspice aborted them. The

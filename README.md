@@ -58,21 +58,33 @@ calibration while the host toggles `rst` and `intg`, then 20 kΩ at gain 3 and 0
 ## Use
 
 The project needs these tools on the path: `signoff` (the sign-off command, installed on the
-design machine), `ngspice` with XSPICE and d_cosim, Icarus Verilog (`iverilog`, `vvp`), GNU
-make, `patch`, Python 3 with pip, and the IHP SG13G2 kit under `$PDK_ROOT`.
+design machine), `ngspice` with XSPICE and d_cosim, Icarus Verilog (`iverilog`, `vvp`), KLayout's
+Python module (in `$PYTHON_EXE` or from pip), GNU make, `patch`, Python 3 with pip, and the IHP
+SG13G2 kit under `$PDK_ROOT`.
 
 Run the main job, the `convert` bench at the typical corner; it prints the four channel outputs
 against their ideal values and writes `build/convert.png`:
 
     make convert
 
-Run the tests (the script and logic tests, then `signoff run` on every configuration in
-`signoff/`, then the open list):
+Run the tests (the script and logic tests, the layout of `ota_core` with its rule and kit LVS
+checks, then `signoff run` on every configuration in `signoff/`, then the open list):
 
     make test
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is on the open list, `signoff/pending`.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws `ota_core` into `build/gds/ota_core.gds` and `doc/ota_core_layout.png` |
+| `make rules` | measures LU.b and the wide-line spaces on the drawn block (`scripts/rules.py`) |
+| `make lvs-kit` | runs the kit's own KLayout LVS deck on the drawn block |
+| `make cal30` | 30 mismatch samples of `cal` at the fast corner, into `records/cal30.txt` |
+| `make seeds` | `cal` and `trim` on two more draws at the slow and fast corners, into `records/seeds.txt` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, into `records/crossings.txt` |
 
 ## Layout of the project
 
@@ -81,7 +93,10 @@ failure is on the open list, `signoff/pending`.
 | `cells/` | one block a file, hand-written SPICE, the reason for each size beside the device |
 | `rtl/` | `arrayramp_ctrl.sv` (search, phases, channel and gain decode) and its d_cosim wrapper |
 | `benches/` | plain ngspice decks, one per bench of the specification's verification table |
-| `scripts/` | measurement scripts (numpy, scipy) and the Icarus logic runs |
+| `layout/` | klayout.db script that draws `ota_core`, and the run of the kit's LVS deck |
+| `scripts/` | measurement scripts (numpy, scipy), the layout rule script and the Icarus logic runs |
 | `tests/` | script tests, logic benches and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | design review table and design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the open list |
+| `sweeps/` | configuration of the crossing corners, for runs outside CI |
+| `records/` | summaries written by the long runs outside CI |
+| `doc/` | design review table, design notes and the layout picture |
