@@ -4,9 +4,10 @@
 + sel0 sel1 sel2 sel3 a1 a2 g0 g1 g2 pshort cmp_clk t0 t1 t2 t3 t4 t5 half cal_done
 
 * input buffers, as the logic's own input gates
-* The bridges read a node that a kit gate drives rail to rail. Reading the
-* pins through their 1 kOhm source directly stopped a run with "timestep
-* too small" as the clock crossed the bridge's threshold.
+* The bridges read a node that a kit gate drives rail to rail into the
+* load of the logic behind it. Reading the pins through their 1 kOhm
+* source, or a buffer with no load, stopped runs with "timestep too small"
+* as the clock or the comparator crossed the bridge's threshold.
 xib_clk clk clk_b vdd vss inv
 xob_clk clk_b clk_i vdd vss inv
 xib_rst_n rst_n rst_n_b vdd vss inv
@@ -45,6 +46,18 @@ aoutputs [dint_rst dpark dcal dsel0 dsel1 dsel2 dsel3 da1 da2 dg0 dg1 dg2 dpshor
 + [int_rst park cal sel0 sel1 sel2 sel3 a1 a2 g0 g1 g2 pshort cmp_clk
 + t0 t1 t2 t3 t4 t5 half cal_done] ctrl_outputs
 .model ctrl_outputs dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* wire loads of the buffered inputs, the clock with its tree
+xcl0 clk_i vss cparasitic c=50f
+xcl1 rst_n_i vss cparasitic c=10f
+xcl2 rst_i vss cparasitic c=10f
+xcl3 intg_i vss cparasitic c=10f
+xcl4 ch0_i vss cparasitic c=10f
+xcl5 ch1_i vss cparasitic c=10f
+xcl6 gain0_i vss cparasitic c=10f
+xcl7 gain1_i vss cparasitic c=10f
+xcl8 gain2_i vss cparasitic c=10f
+xcl9 cmp_i vss cparasitic c=10f
 
 * wire loads of the inputs
 xcw0 clk vss cparasitic c=20f

@@ -206,7 +206,7 @@ Timestep too small in the whole-channel benches
 Timestep too small on other draws of the samples
    With reltol=1e-4, another draw of the cal samples stopped 2 of 16 runs at the slow and fast
    corners. At the default tolerance the same failures came more often, which made them easy
-   to take apart. Three nodes were to blame, none of them a tolerance:
+   to take apart. Four nodes were to blame, none of them a tolerance:
 
    * The board decoupling of ``vcmint`` was an ideal 1 nF capacitor behind 50 Ohm. Three of 16
      cal runs of seed 1 stopped at the second sample of the untrimmed conversion (7.14 and
@@ -222,8 +222,16 @@ Timestep too small on other draws of the samples
      stopped at the second sample (7.150 us) with the delay cell ``xd2`` mid-trip; the linearity
      bench did the same at its fourth second sample at the fast corner (104.155 us). Steps of at
      most 10 ns resolve the trip, and both finish.
+   * The logic's input bridges read the pins straight through their 1 kOhm source, with one
+     threshold and no gate of their own. With the three fixes above, one run of seed 1 at the
+     slow corner still stopped at 64.75 us as a falling clock edge crossed that threshold. A
+     pair of kit inverters in front of each bridge, as the logic's own input gates, fixed that
+     run, but with nothing behind them two runs of seed 2 stopped at a clock edge (11.75 us,
+     slow, "trouble with node clk") and at the comparator's first decision (19.50 us, fast).
+     The buffered nets now carry the load of the logic behind them (50 fF on the clock for its
+     tree, 10 fF on the others), and both runs finish.
 
-   With these three the whole-channel benches (cal, convert, inl) run at the default reltol,
+   With these four the whole-channel benches (cal, convert, inl) run at the default reltol,
    which halves their CPU time (217 s against 113 s for one cal run at the fast corner, both
    with 20 ns steps) and moves the offsets by under 1 uV. The 10 ns step moves them by under
    10 uV. The runs on two more draws are recorded by ``make seeds`` in ``records/seeds.txt``.
