@@ -6,7 +6,7 @@ VVP := $(BUILD)/rtl/arrayramp_ctrl.vvp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps convert test check signoff clean layout rules lvs-kit cal30 seeds crossings
+.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings
 
 all: rtl
 
@@ -22,7 +22,7 @@ $(VVP): rtl/arrayramp_ctrl.sv rtl/arrayramp_ctrl_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # run the whole channel at the typical corner and plot it
-convert: deps rtl
+convert: deps rtl extracted
 	signoff sim signoff/arrayramp.toml convert --corner tt --out $(BUILD)/convert
 	$(PYTHON) scripts/plot_convert.py $$(dirname $$(find $(BUILD)/convert -name convert_waves.txt | head -1)) $(BUILD)/convert.png
 
@@ -32,7 +32,7 @@ test: check rules lvs-kit signoff
 check: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl layout
+signoff: deps rtl extracted
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
@@ -49,6 +49,11 @@ layout: deps
 lvs-kit: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/kit_lvs.py --gds $(BUILD)/gds/ota_core.gds --out $(BUILD)/lvs_kit
 
+# extract the drawn OTA core and merge its parallel fingers, the netlist that the benches simulate
+extracted: layout
+	signoff extract signoff/ota_core.toml ota_core -D extracted=
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/ota_core.spice $(BUILD)/extracted/ota_core_merged.spice
+
 # measure the latch-up distance and the wide-line spaces on the drawn OTA core
 rules: layout
 	$(PYTHON) scripts/rules.py $(BUILD)/gds/ota_core.gds --cell ota_core
@@ -56,14 +61,14 @@ rules: layout
 # Long runs outside CI. Each writes its summary into records/, which is committed.
 
 # calibration bench, 30 mismatch samples at the fast corner
-cal30: deps rtl layout
+cal30: deps rtl extracted
 	mkdir -p records
 	signoff sim signoff/arrayramp.toml cal --corner fast --samples 30 --out $(BUILD)/cal30 | tee $(BUILD)/cal30.txt
 	$(PYTHON) scripts/record.py --title "cal, 30 samples at the fast corner (make cal30)" $(BUILD)/cal30.txt > records/cal30.txt
 
 # offset benches on two more draws of the mismatch samples, at the slow and fast corners
 SEEDS := 1 2
-seeds: deps rtl layout
+seeds: deps rtl extracted
 	mkdir -p records
 	for seed in $(SEEDS); do \
 	  signoff sim signoff/arrayramp.toml cal trim --corner slow,fast --seed $$seed --out $(BUILD)/seed$$seed | tee $(BUILD)/seed$$seed.txt; \
@@ -72,7 +77,7 @@ seeds: deps rtl layout
 
 # shortest bench of each block at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
-crossings: deps rtl layout
+crossings: deps rtl extracted
 	mkdir -p records
 	signoff sim sweeps/crossings.toml startup integ comparator trim settle loop cal --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
 	$(PYTHON) scripts/record.py --title "block benches at the crossings (make crossings)" $(BUILD)/crossings.txt > records/crossings.txt

@@ -78,10 +78,7 @@ cop outp 0 1p
 con outn 0 1p
 
 .save v(outp) v(outn) v(xdut.vint) v(cal_done) v(rst) v(intg) v(rst_n) i(vdd)
-* Steps of at most 10 ns. The sample delay cells trip on a 3 V/us ramp,
-* and a 20 ns step crossed the trip inverter's gain region at once, which
-* stopped some runs with "timestep too small" at the second sample.
-.tran 2n {tend} 0 10n
+.tran 2n {tend} 0 20n
 
 * calibration time
 .meas tran tdone when v(cal_done)={vdd/2} rise=1

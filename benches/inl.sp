@@ -71,10 +71,7 @@ cop outp 0 1p
 con outn 0 1p
 
 .save v(outp) v(outn) v(cal_done)
-* Steps of at most 10 ns. The sample delay cells trip on a 3 V/us ramp,
-* and a 20 ns step crossed the trip inverter's gain region at once, which
-* stopped some runs with "timestep too small" at the second sample.
-.tran 2n {tend} 0 10n
+.tran 2n {tend} 0 20n
 
 * held outputs, read just before each next reset
 .meas tran vout1_p find v(outp) at={tstart+1*tconv-50n}

@@ -59,8 +59,8 @@ xcl7 gain1_i vss cparasitic c=10f
 xcl8 gain2_i vss cparasitic c=10f
 xcl9 cmp_i vss cparasitic c=10f
 
-* wire loads of the inputs
-xcw0 clk vss cparasitic c=20f
+* wire loads of the inputs, the clock line across the logic and the PGA
+xcw0 clk vss cparasitic c=200f
 xcw1 rst_n vss cparasitic c=10f
 xcw2 rst vss cparasitic c=10f
 xcw3 intg vss cparasitic c=10f

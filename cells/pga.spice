@@ -19,6 +19,7 @@ xtn1 sn ramp vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 x2 sn sb vdd vss inv
 x3 sb s vdd vss inv4
 xcw1 ramp vss cparasitic c=3f
+xcw2 sn vss cparasitic c=5f
 .ends sdelay
 
 * Inverter chain of about 1 ns
