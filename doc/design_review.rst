@@ -172,8 +172,9 @@ Review of the first circuit
      - The trim bench steps its five codes through one run at the default tolerance (3.8 s
        against 24 s). The integrator's loop-gain sweep runs only in each corner's plain run,
        not in the 90 mismatch samples of the gain error. The whole-channel benches run at the
-       default tolerance once three unclean nodes were mended (C2). No row or sample count was
-       dropped.
+       default tolerance once their unclean nodes were mended (C2). The extracted ota_core is
+       simulated with its parallel fingers merged (271 fingers into 95 devices, every
+       capacitor kept). No row or sample count was dropped.
      - ``time .ci/run`` on a clean clone (README); the CPU time of each bench is in the design
        notes
    * - C2
@@ -182,7 +183,8 @@ Review of the first circuit
      - breaks sign-off on a new seed
      - Board decoupling with its ESR instead of an ideal 1 nF at the reference pins, the bench
        clock started at the end of the supply ramp instead of driving gates past a ramping
-       rail, and steps of at most 10 ns across the sample delay cells' trip.
+       rail, a wire load on the sample delay cells' trip node, and the logic's inputs read
+       through input gates with the load of the logic behind them and of the clock line.
      - ``make seeds`` (cal and trim, seeds 1 and 2, slow and fast), ``records/seeds.txt``
    * - C3
      - The fast corner reached 0.498 mV on another draw, against 0.5 mV. Half a trim step was

@@ -218,10 +218,11 @@ Timestep too small on other draws of the samples
      0.81 us with "trouble with node clk". The clock now starts at the end of the supply ramp,
      at 2 us, on the same phase as before.
    * The sample delay cells discharge their capacitor at about 3 V/us, and one 20 ns step took
-     the trip inverter through its whole gain region. One run of seed 1 at the fast corner
-     stopped at the second sample (7.150 us) with the delay cell ``xd2`` mid-trip; the linearity
-     bench did the same at its fourth second sample at the fast corner (104.155 us). Steps of at
-     most 10 ns resolve the trip, and both finish.
+     the trip inverter through its whole gain region, since its output node carried no wire
+     load. One run of seed 1 at the fast corner stopped at the second sample (7.150 us) with
+     the delay cell ``xd2`` mid-trip, and the linearity bench did the same at its fourth second
+     sample (104.155 us, fast). Steps of at most 10 ns let both finish, at 45 % more CPU time. A
+     5 fF wire load on the trip node does the same at 20 ns steps.
    * The logic's input bridges read the pins straight through their 1 kOhm source, with one
      threshold and no gate of their own. With the three fixes above, one run of seed 1 at the
      slow corner still stopped at 64.75 us as a falling clock edge crossed that threshold. A
@@ -229,12 +230,13 @@ Timestep too small on other draws of the samples
      run, but with nothing behind them two runs of seed 2 stopped at a clock edge (11.75 us,
      slow, "trouble with node clk") and at the comparator's first decision (19.50 us, fast).
      The buffered nets now carry the load of the logic behind them (50 fF on the clock for its
-     tree, 10 fF on the others), and both runs finish.
+     tree, 10 fF on the others), and both runs finish. The linearity bench still stopped once at
+     a clock edge (96.25 us, tt, "trouble with node clk") while the clock pin carried only
+     20 fF. It now carries 200 fF, the line that runs across the logic and the PGA.
 
    With these four the whole-channel benches (cal, convert, inl) run at the default reltol,
-   which halves their CPU time (217 s against 113 s for one cal run at the fast corner, both
-   with 20 ns steps) and moves the offsets by under 1 uV. The 10 ns step moves them by under
-   10 uV. The runs on two more draws are recorded by ``make seeds`` in ``records/seeds.txt``.
+   which halves their CPU time (217 s against 113 s for one cal run at the fast corner) and
+   moves the offsets by under 1 uV. The runs on two more draws are recorded by ``make seeds`` in ``records/seeds.txt``.
 
 Noise bench aborted
    The ``.noise`` analyses named sources with no AC value, so ngspice aborted them. The
