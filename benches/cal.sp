@@ -6,7 +6,7 @@ arrayramp gain-stage offset before and after the start-up calibration, gain 3
 
 .param vdd=1.2
 .param tu1=6u tu2=7u tu3=10u trstn=12u
-.param tconv=61u treset=3u tint=1u thold=3u tlead=0.5u
+.param tconv=61u treset=2u tint=1u thold=2u tlead=0.5u
 .param tend={tconv+treset+tint+thold}
 
 * supply, reference decoupled by 1 nF with 1 Ohm of ESR, and a still integrator

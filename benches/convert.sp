@@ -78,7 +78,10 @@ cop outp 0 1p
 con outn 0 1p
 
 .save v(outp) v(outn) v(xdut.vint) v(cal_done) v(rst) v(intg) v(rst_n) i(vdd)
-.tran 2n {tend} 0 20n
+* Steps of at most 10 ns. At 20 ns a few runs stopped with "timestep too
+* small" at a second sample, where the C1 banks, virtual grounds and top
+* plates become one floating capacitor network within 3 ns.
+.tran 2n {tend} 0 10n
 
 * calibration time
 .meas tran tdone when v(cal_done)={vdd/2} rise=1

@@ -3,7 +3,7 @@ arrayramp linearity against sensor conductance, 350 k to 800 k, 6 us, gain 3
 
 .param vdd=1.2
 
-.param trstn=12u tstart=62u tint=6u treset=3u thold=2u tlead=0.5u
+.param trstn=12u tstart=62u tint=6u treset=2u thold=2u tlead=0.5u
 .param tconv={treset+tint+thold}
 .param tend={tstart+5*tconv+0.2u}
 
@@ -71,7 +71,10 @@ cop outp 0 1p
 con outn 0 1p
 
 .save v(outp) v(outn) v(cal_done)
-.tran 2n {tend} 0 20n
+* Steps of at most 10 ns. At 20 ns a few runs stopped with "timestep too
+* small" at a second sample, where the C1 banks, virtual grounds and top
+* plates become one floating capacitor network within 3 ns.
+.tran 2n {tend} 0 10n
 
 * held outputs, read just before each next reset
 .meas tran vout1_p find v(outp) at={tstart+1*tconv-50n}
