@@ -65,7 +65,10 @@ cop outp 0 1p
 con outn 0 1p
 
 .save v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-.tran 2n {tend} 0 20n
+* Steps of at most 10 ns. At 20 ns a few runs stopped with "timestep too
+* small" at a second sample, where the C1 banks, virtual grounds and top
+* plates become one floating capacitor network within 3 ns.
+.tran 2n {tend} 0 10n
 
 * untrimmed, then calibrated
 .meas tran vuntrim_p find v(outp) at={tu3-50n}
