@@ -183,8 +183,9 @@ Review of the first circuit
      - breaks sign-off on a new seed
      - Board decoupling with its ESR instead of an ideal 1 nF at the reference pins, the bench
        clock started at the end of the supply ramp instead of driving gates past a ramping
-       rail, a wire load on the sample delay cells' trip node, and the logic's inputs read
-       through input gates with the load of the logic behind them and of the clock line.
+       rail, a wire load on the sample delay cells' trip node, the logic's inputs read
+       through input gates with the load of the logic behind them and of the clock line, and
+       steps of at most 10 ns across the second sample.
      - ``make seeds`` (cal and trim, seeds 1 and 2, slow and fast), ``records/seeds.txt``
    * - C3
      - The fast corner reached 0.498 mV on another draw, against 0.5 mV. Half a trim step was

@@ -221,8 +221,15 @@ Timestep too small on other draws of the samples
      the trip inverter through its whole gain region, since its output node carried no wire
      load. One run of seed 1 at the fast corner stopped at the second sample (7.150 us) with
      the delay cell ``xd2`` mid-trip, and the linearity bench did the same at its fourth second
-     sample (104.155 us, fast). Steps of at most 10 ns let both finish, at 45 % more CPU time. A
-     5 fF wire load on the trip node does the same at 20 ns steps.
+     sample (104.155 us, fast). A 5 fF wire load on the trip node let both finish at 20 ns
+     steps, but three more runs stopped at a second sample (convert at 71.13 us, tt; inl at
+     104.34 us, slow; cal of seed 2 at 64.15 us, fast), where the C1 banks, the virtual grounds
+     and the joined top plates become one floating network of capacitors within 3 ns. Steps of
+     at most 10 ns in cal, convert and inl let all of them finish, for about 5 % more CPU time
+     (179 s against 167 s for the cal run of seed 2). A shunt of 100 GOhm on every node and the
+     trapezoidal method also let them finish and were not taken: the shunt would drain the
+     floating islands by tens of millivolts, and the trapezoidal method moved that run's offset
+     by 0.017 mV.
    * The logic's input bridges read the pins straight through their 1 kOhm source, with one
      threshold and no gate of their own. With the three fixes above, one run of seed 1 at the
      slow corner still stopped at 64.75 us as a falling clock edge crossed that threshold. A
