@@ -249,10 +249,29 @@ Noise bench aborted
    The ``.noise`` analyses named sources with no AC value, so ngspice aborted them. The
    reference and input sources now carry ``ac 1``.
 
-CPU time of each bench at the typical corner
-   User CPU time of ``signoff sim`` on one worker, schematic, on this machine, after the changes
-   above: convert 422 s; inl 636 s; cal 156 s a sample (8 samples a corner); trim 18 s a sample
-   (30 samples a corner); integ 14 s a sample (30 samples a corner); comparator 71 s; settle
-   11 s; startup 5 s for both ramps; noise 5 s; loop 4 s; logic 1 s. The slow and fast corners
-   of convert and inl took 416 to 431 s and 623 to 646 s. That is about 170 CPU minutes for the
-   whole sign-off run, about 21 minutes on 8 cores if the runs pack well.
+CPU time of each bench
+   The first CI run on a clean clone took 195 CPU minutes. The trim bench now steps its codes
+   through one run, the integrator's loop sweep runs only in each corner's plain run, the
+   whole-channel benches run at the default tolerance, and the extracted ota_core is simulated
+   with its parallel fingers merged. The table gives the time of each run of the CI run on a
+   clean clone of 2026-12-24 (ota_core extracted, the other blocks schematic), taken from the
+   start and end of each run's log with one run a core, so close to its CPU time.
+
+   ========== ====== ============ =============
+   Bench      Runs   Each (s)     Total (min)
+   ========== ====== ============ =============
+   cal        24     186          74.4
+   inl        3      455          22.7
+   convert    3      345          17.3
+   integ      93     7.2          11.2
+   trim       90     4.0          6.0
+   settle     3 + 3  20 and 19    1.9
+   loop       3 + 3  11 and 12    1.2
+   noise      3      7.8          0.4
+   startup    6      3.0          0.3
+   logic      1      0.2          0.0
+   ========== ====== ============ =============
+
+   The whole of ``.ci/run`` took 136.2 CPU minutes (8124.9 s user and 48.4 s system) and
+   17 minutes 40 s on 8 cores, against the 140 CPU minutes that a 2-core CI machine allows.
+   Settle and loop run once in each configuration.

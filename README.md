@@ -21,29 +21,48 @@ C_INT = 10 pF. Full scale is 0.6 V differential around VDD/2.
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/arrayramp.toml` of 2026-12-24 (CI on a fresh clone, 20 minutes on 8 cores), all on the
-schematic (no block is drawn yet): hand-written transistor netlists with junction areas and
-estimated wire loads, the logic in d_cosim. Rows still unmet are in `signoff/pending`.
+Figures of the CI run on a clean clone of 2026-12-24 (`make test`: `signoff run
+signoff/arrayramp.toml` and `signoff run signoff/ota_core.toml`). `ota_core` is drawn, and
+every bench simulates its extracted netlist (capacitance only, parallel fingers merged); the
+other blocks are hand-written transistor netlists with junction areas and estimated wire loads,
+and the logic runs in d_cosim. The "View" column says which. Rows still open are in
+`signoff/pending`.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_tt: worst channel against the ideal, typical | ≤ 15 % | 5.08 % | convert, tt | met, schematic |
-| function: the same at every corner | ≤ 30 % | 14.8 % | convert, slow | met, schematic |
-| power during conversion | ≤ 220 µW | 131 µW | convert, tt | met, schematic |
-| inl, 350 k to 800 k, 6 µs, gain 3 | ≤ 0.3 % of span | 0.037 % | inl, slow | met, schematic |
-| offset_cal, after calibration | ≤ 0.5 mV | 0.35 mV | cal, fast, 8 samples a corner | met, schematic |
-| offset_untrimmed, sigma | reported | 1.43 mV | cal, tt, 8 samples | schematic |
-| cal_time | ≤ 60 µs | 48.0 µs | cal, every corner | met, schematic |
-| trim_cover, sigma | ≤ 0.25 | 0.173 | trim, slow, 30 samples | met, schematic |
-| settling, 0.5 V step at gain 10 | ≤ 1000 ns | 681 ns | settle, slow | met, schematic |
-| pm_diff, gain 3 | ≥ 55° | 90.7° | loop, fast | met, schematic |
-| pm_cm, gain 3 | ≥ 55° | 108.5° | loop, slow | met, schematic |
-| integ_pm | ≥ 55° | 62.7° | integ, slow | met, schematic |
-| startup, 1 and 100 µs ramps | ≤ 10 µs | 1.74 µs | startup, slow | met, schematic |
-| gain_error, 3 sigma | reported | −3.0 % | integ, tt, 30 samples | schematic |
-| noise at gain 10 (stretch) | ≤ 0.3 mV rms | 2.21 mV | noise, fast | missed, schematic estimate |
-| logic_reset | 0 | 0 | Icarus | met |
-| model_agree, logic_bench, flow_drc, flow_setup, flow_hold | | | | not built yet |
+| Row | Limit | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|
+| function_tt: worst channel against the ideal, typical | ≤ 15 % | 5.26 % | convert, tt | extracted ota_core, rest schematic | met |
+| function: the same at every corner | ≤ 30 % | 14.9 % | convert, slow | extracted ota_core, rest schematic | met |
+| power during conversion | ≤ 220 µW | 132 µW | convert, tt | extracted ota_core, rest schematic | met |
+| inl, 350 k to 800 k, 6 µs, gain 3 | ≤ 0.3 % of span | 0.037 % | inl, slow | extracted ota_core, rest schematic | met |
+| offset_cal, after calibration | ≤ 0.5 mV | 0.270 mV | cal, slow, 8 samples a corner | extracted ota_core, rest schematic | met |
+| offset_untrimmed, sigma | reported | 1.16 mV | cal, tt, 8 samples | extracted ota_core, rest schematic | reported |
+| cal_time | ≤ 60 µs | 48.0 µs | cal, every corner | extracted ota_core, rest schematic | met |
+| trim_cover, sigma | ≤ 0.25 | 0.125 | trim, slow, 30 samples | extracted ota_core, rest schematic | met |
+| settling, 0.5 V step at gain 10 | ≤ 1000 ns | 731 ns | settle, slow | extracted ota_core in the PGA | met |
+| pm_diff, gain 3 | ≥ 55° | 86.9° | loop, fast | extracted ota_core in the PGA | met |
+| pm_cm, gain 3 | ≥ 55° | 86.1° | loop, slow | extracted ota_core in the PGA | met |
+| integ_pm | ≥ 55° | 62.7° | integ, slow | schematic | met |
+| startup, 1 and 100 µs ramps | ≤ 10 µs | 1.74 µs | startup, slow | schematic | met |
+| gain_error, 3 sigma | reported | −3.0 % | integ, tt, 30 samples | schematic | reported |
+| noise at gain 10 (stretch) | ≤ 0.3 mV rms | 2.21 mV | noise, fast | extracted ota_core, rest schematic, estimate | missed |
+| logic_reset | 0 | 0 | Icarus | RTL | met |
+| model_agree, logic_bench, flow_drc, flow_setup, flow_hold | | | | | not built yet |
+
+`signoff/ota_core.toml` ends in SIGNOFF PASS: the kit's KLayout DRC deck finds no error, LVS
+matches, and settling, pm_diff and pm_cm hold at every corner on the extracted block inside the
+PGA (the same figures as above). The block is 85.9 × 108.1 µm (9281 µm²) with 734 fF of
+extracted wiring. `make lvs-kit` matches it with the kit's own LVS deck too.
+
+![ota_core layout](doc/ota_core_layout.png)
+
+That whole CI run took 136.2 CPU minutes (user 8124.9 s plus system 48.4 s, measured with
+`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME) and 17 minutes 40 s on
+8 cores, so about 70 minutes on a 2-core machine. The time of each bench is in the design notes.
+
+Runs outside CI, recorded in `records/`: `make seeds` (cal and trim on seeds 1 and 2 at the slow
+and fast corners), `make cal30` (30 samples of cal at the fast corner) and `make crossings`
+(each block's shortest bench at the crossings of the ranges). Their figures and misses are in
+the design notes.
 
 Noise is an estimate from `.noise` (ngspice has no periodic noise analysis) plus the sampled
 kT/C terms. The whole list of open items, with the reason for each, is `signoff/pending`.
