@@ -123,6 +123,15 @@ Offset after calibration up to 0.36 mV at the fast corner
    has 35 unit fingers instead of 31, 11 % less step. The same two draws then gave 0.234 mV
    (seed 0) and 0.256 mV (seed 1) at the fast corner (cal bench, schematic).
 
+   With ota_core extracted and the benches as they stand, the sign-off draw gives at most
+   0.270 mV (slow), seed 1 gives 0.242 mV (fast) and seed 2 gives 0.206 mV (slow), all under the
+   0.35 mV wanted at every corner (``make seeds``, records/seeds.txt). Thirty samples at the fast
+   corner (``make cal30``, records/cal30.txt) give 0.359 mV at worst, in sample 10, and 0.331 mV
+   next, so one sample of 30 lies above 0.35 mV and none above the specification's 0.5 mV.
+   Sample 10 starts 0.48 mV from balance, which puts its searched code next to the DAC's
+   mid-scale carry, where the step is widest. That step error is not mended, and the 0.35 mV
+   aim is not met by 1 of these 30 samples.
+
 Logic
 -----
 
@@ -243,7 +252,21 @@ Timestep too small on other draws of the samples
 
    With these four the whole-channel benches (cal, convert, inl) run at the default reltol,
    which halves their CPU time (217 s against 113 s for one cal run at the fast corner) and
-   moves the offsets by under 1 uV. The runs on two more draws are recorded by ``make seeds`` in ``records/seeds.txt``.
+   moves the offsets by under 1 uV. On two more draws (``make seeds``, seeds 1 and 2, cal and
+   trim at the slow and fast corners) all 32 cal runs and 120 trim runs finish. An earlier run
+   of seed 2, with 20 ns steps across the second sample, stopped at 64.15 us (fast, sample
+   20004), which is the failure that brought the 10 ns step into cal.
+
+Crossings
+   Each block's shortest bench (startup, integ, comparator, trim, settle, loop and cal without
+   mismatch) was run once at four crossings of the ranges: ss at 0 C and 1.32 V, ff at 85 C and
+   1.08 V, ss transistors with bcs passives and ff transistors with wcs passives (``make
+   crossings``, records/crossings.txt, ota_core extracted, the rest schematic). Every block
+   works and every row is met there. The smallest margins are integ_pm at 59.2 degrees (ss with
+   bcs passives, where the pad pole moves toward the crossover), settling at 699 ns (ss, 0 C,
+   1.32 V) and startup at 1.75 us (ss with bcs passives, 1 us ramp). Offset after calibration
+   without mismatch is 0.14 to 0.19 mV, and cal_done comes at 48.0 us. No case needed a mend,
+   so no crossing is a row of its own.
 
 Noise bench aborted
    The ``.noise`` analyses named sources with no AC value, so ngspice aborted them. The

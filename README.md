@@ -61,15 +61,18 @@ That whole CI run took 136.2 CPU minutes (user 8124.9 s plus system 48.4 s, meas
 
 Runs outside CI, recorded in `records/`: `make seeds` (cal and trim on seeds 1 and 2 at the slow
 and fast corners), `make cal30` (30 samples of cal at the fast corner) and `make crossings`
-(each block's shortest bench at the crossings of the ranges). Their figures and misses are in
-the design notes.
+(each block's shortest bench at the crossings of the ranges). Every run of them finishes and
+meets its rows: offset_cal at most 0.242 mV on seed 1 and 0.206 mV on seed 2, and every row at
+every crossing. Of the 30 cal samples at the fast corner one reads 0.359 mV, above the 0.35 mV
+aimed at for margin though under the specification's 0.5 mV. The design notes have the details.
 
 Noise is an estimate from `.noise` (ngspice has no periodic noise analysis) plus the sampled
 kT/C terms. The whole list of open items, with the reason for each, is `signoff/pending`.
 
 ![convert bench at typical](doc/convert_tt.png)
 
-The picture is the `convert` bench at the typical corner (schematic), drawn by
+The picture is the `convert` bench at the typical corner (extracted `ota_core`, the other
+blocks schematic, the run of `make convert` of 2026-12-24), drawn by
 `scripts/plot_convert.py`, the script that `make convert` runs:
 calibration while the host toggles `rst` and `intg`, then 20 kΩ at gain 3 and 0.4 µs and
 100 k, 350 k and 800 k at gain 10.
