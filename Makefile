@@ -58,6 +58,12 @@ extracted: layout
 rules: layout
 	$(PYTHON) scripts/rules.py $(BUILD)/gds/ota_core.gds --cell ota_core
 
+# run the control logic through the OpenROAD flow and draw the routed block
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py $(BUILD)/flow
+	$${PYTHON_EXE:-$(PYTHON)} flow/draw_layout.py $(BUILD)/flow/results/ihp-sg13g2/arrayramp_ctrl/base/6_final.gds doc/ctrl_layout.png
+
 # Long runs outside CI. Each writes its summary into records/, which is committed.
 
 # calibration bench, 30 mismatch samples at the fast corner

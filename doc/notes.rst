@@ -298,3 +298,77 @@ CPU time of each bench
    The whole of ``.ci/run`` took 136.2 CPU minutes (8124.9 s user and 48.4 s system) and
    17 minutes 40 s on 8 cores, against the 140 CPU minutes that a 2-core CI machine allows.
    Settle and loop run once in each configuration.
+
+Logic flow
+----------
+
+``make flow`` takes ``rtl/arrayramp_ctrl.sv`` through the kit's OpenROAD-flow-scripts flow on
+ihp-sg13g2 into ``build/flow`` and draws ``doc/ctrl_layout.png`` from the final GDS. The ``flow``
+bench of ``signoff/arrayramp.toml`` runs the same script, ``flow/run_flow.py``, in its own folder.
+After the flow the script times the routed block in two OpenSTA sessions, one with the slow
+Liberty (``sg13g2_stdcell_slow_1p08V_125C``) and one with the fast Liberty
+(``sg13g2_stdcell_fast_1p32V_m40C``), each with the parasitics that the flow extracted, propagated
+clocks and a derate of 0.95 early and 1.05 late. The constraints in ``flow/constraint.sdc`` budget
+the pins as the analog side uses them:
+
+   ========================== ================================= ==========================================
+   Pins                       Constraint                        Use
+   ========================== ================================= ==========================================
+   clk                        500 ns period                     host clock, 2 MHz
+   rst_n, rst, intg, ch, gain input delay 0 to 50 ns            host pins, changed from the same clock
+   cmp                        input delay 0 to 250 ns           comparator decision, read at the next edge
+   every output               settled 100 ns after the edge     switches, trim DAC and comparator clock
+   ========================== ================================= ==========================================
+
+The outputs' 100 ns is an output delay of 400 ns, and each output is loaded with 20 fF, the buffer
+of an analog switch or DAC bit with its line.
+
+These flow settings mattered:
+
+* ``CORNERS = slow fast`` with a hold margin of 0.1 ns, so that the flow repairs setup and hold at
+  both Liberty corners. Hold repair placed 15 delay cells, 9 of them behind the input pins, whose
+  earliest change the budget puts at the clock edge itself.
+* Clock tree clusters of at most 8 sinks and 100 um between buffers, because Liberty limits every
+  cell's fanout to 8. The tree has 9 buffers in two levels for 32 registers.
+* Routing tracks on the cells' grid (0.48 um in x and 0.42 um in y on Metal1 to Metal5) and a
+  global-routing layer adjustment of 0.3.
+* Pins on the north and south edges only (see the entry below).
+* Fill cells without decap cells. A run with decap cells in the fill gave the same KLayout results.
+* The slang front end, which reads the SystemVerilog as it stands.
+
+The figures below come from the routed block with its extracted parasitics.
+
+   ============================================ ========== ==========
+   Figure                                       Slow       Fast
+   ============================================ ========== ==========
+   Worst setup slack (ns)                       47.650     48.440
+   Worst hold slack (ns)                        0.373      0.129
+   Slew, capacitance and fanout violators       0          0
+   ============================================ ========== ==========
+
+Detailed routing ends with no violation in its third pass. The block has 186 cells besides fill
+(32 registers, 9 clock buffers, 53 buffers from port buffering and timing repair, 15 inverters and
+77 other gates) with 3086 um2 of cell area, 44 % of its 6985 um2 core. With the stock power ring
+the die is 119.6 x 119.6 um. The worst setup slack belongs to the phase paths: rst to a2 has the
+50 ns between the host's latest change and the outputs' settling, and the gates take about 1.3 ns
+of it. The worst hold slack is the state register's path to itself at the fast corner.
+
+int_rst, a1 and a2 follow rst and intg through 0.4 ns (fast) to 1.3 ns (slow) of gates, the hold
+delay cells included, and the rst and intg paths differ by up to 0.25 ns (OpenSTA, without the
+derate). The whole-channel benches simulate the logic in d_cosim with no delay, so they leave this
+out. It is about 0.1 % of the shortest integration time (0.2 us).
+
+The script takes 76 to 94 CPU seconds (user plus system time of its child processes, in four
+runs) and about 75 s on two threads. The flow's own LVS target fails as installed, so the routed
+block has no LVS. The platform's minimal and maximal KLayout DRC decks, run on the final GDS
+outside the script, report 15 errors, all of them minimum-density rules (Activ, GatPoly, Metal1 to
+Metal5, TopMetal1 and TopMetal2), which an unfilled block of this size cannot meet. The flow_drc
+row counts the detailed router's violations.
+
+Detailed routing took 19 passes
+   With pins on all four edges, the router's last violation was a Metal3 spacing between clk and
+   VDD at the clk pin on the east edge, beside the Metal3 pads of the ring's via stacks that join
+   every row's rails to TopMetal1. It cleared only in the 19th pass, and the whole flow took
+   248 CPU seconds, 180 of them in detailed routing. The ring has no such stacks on the north and
+   south edges, so the pins are now placed there (``-exclude left:* -exclude right:*``), and
+   routing is clean after three passes.

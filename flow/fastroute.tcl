@@ -1,0 +1,7 @@
+# Global routing layers
+
+# Reserve 30 % of every layer's capacity for the detailed router.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+# route signals on Metal2 to Metal5
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
