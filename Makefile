@@ -6,7 +6,7 @@ VVP := $(BUILD)/rtl/arrayramp_ctrl.vvp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings
+.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings calibration
 
 all: rtl
 
@@ -25,6 +25,12 @@ $(VVP): rtl/arrayramp_ctrl.sv rtl/arrayramp_ctrl_cosim.sv
 convert: deps rtl extracted
 	signoff sim signoff/arrayramp.toml convert --corner tt --out $(BUILD)/convert
 	$(PYTHON) scripts/plot_convert.py $$(dirname $$(find $(BUILD)/convert -name convert_waves.txt | head -1)) $(BUILD)/convert.png
+
+# datasheet curves from the settle, loop, cal and model benches at the typical corner
+.PHONY: plots
+plots: deps rtl extracted
+	signoff sim signoff/arrayramp.toml settle loop cal model --corner tt --samples 0 --out $(BUILD)/plots | tee $(BUILD)/plots.txt
+	$(PYTHON) scripts/plot_datasheet.py $(BUILD)/plots/spec doc
 
 # run the script and logic tests, the layout checks of our own, then every sign-off configuration
 test: check rules lvs-kit signoff
@@ -88,3 +94,15 @@ crossings: deps rtl extracted
 	signoff sim sweeps/crossings.toml startup integ comparator trim settle loop cal --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
 	$(PYTHON) scripts/record.py --title "block benches at the crossings (make crossings)" $(BUILD)/crossings.txt > records/crossings.txt
 
+# calibration of the logic around the channel model over 1000 fixed-seed offsets
+calibration:
+	mkdir -p records
+	$(PYTHON) scripts/logic_calibration.py --build $(BUILD)/calibration --record records/calibration.txt
+
+# linearity of the channel model over 20 k to 800 k at every gain, with the
+# parameters that the model bench measures at tt
+.PHONY: linearity
+linearity: deps extracted
+	mkdir -p records
+	signoff sim signoff/arrayramp.toml model --corner tt -j 2 --out $(BUILD)/linearity | tee $(BUILD)/linearity.txt
+	$(PYTHON) model/linearity.py --params $(BUILD)/linearity/spec/model/tt/model_params.svh --transcript $(BUILD)/linearity.txt --build $(BUILD)/linearity/model --out records/linearity.txt

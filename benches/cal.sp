@@ -85,6 +85,7 @@ con outn 0 1p
 .control
 set num_threads=1
 run
+wrdata cal_waves.txt v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 quit
 .endc
 .end

@@ -221,6 +221,13 @@ if dbg_pm_cm_cal < pm_cm_deg
 end
 print pm_diff_deg
 print pm_cm_deg
+
+* keep the hold-state loop gains for the datasheet
+let diff_db = db(t_diff_hold)
+let diff_deg = 180/pi*cph(t_diff_hold)
+let cm_db = db(t_cm_hold)
+let cm_deg = 180/pi*cph(t_cm_hold)
+wrdata loop_gain.txt diff_db diff_deg cm_db cm_deg
 quit
 .endc
 .end

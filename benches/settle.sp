@@ -77,6 +77,7 @@ let err = abs(vd-dbg_vfinal)-1m
 meas tran dbg_tlast when err=0 cross=last
 let settle_ns = (dbg_tlast-dbg_txfer)*1e9
 print settle_ns
+wrdata settle_waves.txt vd v(xpga.xf0)
 quit
 .endc
 .end

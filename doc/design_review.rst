@@ -142,7 +142,8 @@ Second review
      - When ``ota_core`` is drawn, ``signoff/ota_core.toml`` carries settling, pm_diff and pm_cm
        at every corner, with the extracted block placed in the PGA's capacitors, switches and
        load.
-     - not built yet; listed in ``signoff/pending``
+     - ``signoff run signoff/ota_core.toml``: ``settle`` and ``loop`` on the extracted block,
+       every corner
    * - S3
      - The plan measures the OTA's phase margins in the amplify phase only, while its hold phase
        (C1 disconnected, feedback factor 0.63) is less stable and is the state the ADC reads.

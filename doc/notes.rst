@@ -372,3 +372,190 @@ Detailed routing took 19 passes
    248 CPU seconds, 180 of them in detailed routing. The ring has no such stacks on the north and
    south edges, so the pins are now placed there (``-exclude left:* -exclude right:*``), and
    routing is clean after three passes.
+
+Logic testbench
+---------------
+
+The channel testbench (``tests/logic/channel_tb.sv``) runs ``arrayramp_ctrl`` around the
+real-number channel model in Icarus. The 2 MHz clock starts at an odd phase and the host pins move
+at instants of the host's own, so edges fall anywhere in a clock cycle. ``scripts/logic_bench.py``
+runs the reset test and then this testbench, and the ``logic`` bench prints both figures,
+``reset_unknowns`` (row logic_reset) and ``failures`` (row logic_bench). You can run it alone with
+``signoff sim signoff/arrayramp.toml logic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Case
+     - Checks
+   * - Calibration
+     - 55 searches: offsets 0.02 of a step on each side of six code boundaries, at and beyond the
+       end codes, at 10 and 25 mV of each sign, 24 from a fixed-seed spread (normal with 1.5 mV
+       sigma, uniform to 12 mV of each sign), and three with rst, intg, ch and gain moving during
+       the search. The trial code at every decision, the final code against a rounding reference
+       search, a residual of at most half a step inside the trim range, and cal_done within 60 us
+       and only after the sixth decision are checked.
+   * - Conversions
+     - Every channel (50, 120, 350 and 800 kOhm) at every gain code, integrated to about 0.4 V.
+       The held output must equal G (V_CM,INT - V_SENSE) T_INT / (R C_INT) plus (1 + G) times
+       the trimmed offset within 0.2 % plus 0.1 mV, and stay unchanged through hold. sel, g,
+       int_rst, a1 and a2 must follow reset, integration and hold.
+   * - First conversion
+     - No conversion while rst stays high from the search on, and a conversion at the first rise
+       of rst after cal_done, also when it rises 200 ns after cal_done.
+   * - Channel and gain moves
+     - ch and gain move 30 to 50 ns after the fall of rst, during integration and during hold.
+       sel, g and the held output must not change until the next reset, which takes the new
+       values.
+   * - rst_n during integration
+     - Reset outputs at once, the model's output and integrator at their reset level, a new
+       search with rst held high, and no conversion before a new rise of rst.
+
+On the clean logic and model the testbench prints ``failures = 104``, so logic_bench stays open
+for the two misses below. With both fixed in copies it prints ``failures = 0``.
+
+Second sample of the model on the wrong edge of a2
+   The model took its second sample a delay D after a2 fell. The PGA's delay cell fires D after
+   a2 rises, which is when intg falls, and a host raises intg before rst falls (as the convert
+   bench does). a2 therefore fell only at the next rise of rst, and the model's output tracked the
+   ramp up to VOUT_MAX instead of holding (102 failed checks). The model now samples on the rise
+   of a2 and holds from there.
+
+A rise of rst in the first clock cycle after cal_done was lost
+   The logic started to look for rst low at the first clock edge after cal_done. If rst was low
+   when cal_done rose and rose within the next 500 ns, the logic never saw it low, and the first
+   conversion waited for the following rise (2 failed checks). The search state now records rst
+   at every edge as well (``rst_low_next = !rst``), and the channel testbench prints
+   failures = 0 with the reset and search tests clean.
+
+Held output with the model's ramp error
+   Once the model gained its series term R_LAG and its summing-node leakage (see the channel model
+   below), the testbench's expected outputs still used the bare ideal, and 24 conversions read up
+   to 2.4 % low (channel 0, 50 kOhm). The expected output now takes the sensor current as the
+   model does, (V_CM,INT + vos_int - V_SENSE)/(R + R_LAG) - I_LEAK, and every held output lies
+   within the tolerance of 0.2 % plus 0.1 mV.
+
+Planted errors
+   ``tests/test_logic.py`` applies each patch in ``tests/faults/logic`` to a copy of the RTL and
+   runs the reset test, the search test and the channel testbench on it. The channel testbench
+   counts as catching an error when a case misses more checks than on the clean logic.
+
+   ============================== =============================
+   Patch                          Caught by
+   ============================== =============================
+   cal_done_without_reset         reset, search, channel
+   first_conversion_on_level      reset, search, channel
+   comparator_inverted            search, channel
+   half_unit_off                  search, channel
+   a2_ignores_intg                search, channel
+   sel_not_parked                 search, channel
+   channel_not_held               search, channel
+   channel_taken_after_rst_fall   search, channel
+   cmp_clk_early                  search
+   pshort_early                   search
+   rst_low_without_reset          none, a listed miss
+   ============================== =============================
+
+   Only the channel testbench restarts from a conversion with rst held high, so before the fix
+   above only it caught rst_low_without_reset. Since the search now writes that flag at every
+   step, its missing reset shows at no output, and no bench catches it. It stays in
+   ``tests/test_logic.py`` as a listed miss (an expected failure with that reason). The sign-off
+   fault is channel_not_held, a return of the first logic bug, which the channel testbench
+   catches.
+
+Calibration over 1000 offsets
+   ``make calibration`` calibrates the logic around the model at 800 offsets from a normal
+   distribution with 1.5 mV sigma and 200 uniform to 12 mV of each sign, with fixed seeds, and
+   writes ``records/calibration.txt`` (15 s of CPU). The 929 offsets inside the trim range leave
+   at most 0.125 mV against the 0.25 mV step, and none exceeds half a step. The 71 beyond it end
+   at code 0 or 63. cal_done rises 48.00 to 48.50 us after the release of rst_n, and no code
+   differs from the reference search.
+
+Channel model
+-------------
+
+The model bench (``model``, ``model/model_bench.py``) checks the real-number model
+``model/arrayramp_model.sv`` against the transistors at each corner. Three short block runs give
+the model's parameters. The channel's analog blocks (bias, sensor_mux, integrator, pga and the
+comparator as a load, without the logic) then convert the five INL points (350 k to 800 k, 6 us,
+gain 3), driven with the control lines that the logic makes in conversion through 1 kOhm, at trim
+code 32 with the half-step unit off. The 48 us of calibration is not simulated. The same five
+conversions run through the model in Icarus, and ``error_pct_span`` is the worst difference in %
+of the span of the transistor outputs. You can read every parameter as a ``param_`` figure of the
+run, and the run folder keeps them in ``model_params.svh``.
+
+=============== ========================================================================
+Deck            Parameters
+=============== ========================================================================
+``integ_block`` VOS_INT, GBW_INT (loop crossover), GBW_AMP, I_LEAK, C_INT
+``trim_block``  VOS_OTA (code 32), TRIM_STEP (codes 0 to 63), TRIM_HALF
+``pga_block``   D_SAMPLE (a1 to ``sampp`` and a2 to ``sampn``), GAIN0 to GAIN7
+``channel``     the five held outputs of the transistor half
+=============== ========================================================================
+
+The PGA block steps its input by 0.45 V/G between the samples at each code and solves
+Vout = G dv + (1 + G) VOS_OTA for G. ``make linearity`` runs the bench at the typical corner and
+puts its parameters through the model over 20 k to 800 k at every gain, into
+``records/linearity.txt``.
+
+The fault ``tests/faults/integ_miller_half.patch`` sizes the op-amp's Miller capacitor at half its
+2.2 pF. At tt it moves GBW_AMP from 13.6 to 26.4 MHz and GBW_INT from 5.37 to 8.26 MHz, and the
+integ bench's margin falls to 44.5 to 48.5 degrees against 62.7 to 67.4 degrees clean.
+
+Model 0.36 % too steep at the typical corner
+   The first comparison met the row (0.55 % of span) but the model's slope was 0.36 % above the
+   transistors'. An integrator-only ramp showed the pad 130 uV (800 k) to 320 uV (350 k) below
+   the offset that the operating point gives. While the output ramps at S the op-amp needs an
+   input of S/(2 pi GBW_AMP), which acts as 1/(2 pi GBW_AMP C_INT) in series with the sensor,
+   about 1.2 kOhm at tt: 0.15 % at 800 k, 0.35 % at 350 k and 6 % at 20 k. The model now has
+   GBW_AMP, the op-amp's gain at 100 kHz times 100 kHz, and this series term. The loop
+   crossover GBW_INT still sets the lag after reset.
+
+Ramp 4.9 % slow at the fast corner
+   The same ramp at ff, 1.32 V, 85 C was 4.9 % slow at 800 k and 2.5 % at 350 k, a nearly
+   constant current of 5.7 nA into the summing node (0.24 nA at tt). It is junction leakage of
+   the switches on the pad and force nodes and gate current of the input pair, and it opposes
+   the sensor current. The model now subtracts I_LEAK, which the integ block reads at its
+   operating point from a copy with no sensor, where the leakage can only leave through
+   10 MOhm across C_INT. With C_INT, GBW_AMP and I_LEAK the model's ramp slope is within
+   0.025 % of the transistors' at 800 k and 350 k at every corner.
+
+C_INT read 0.17 % high
+   C_INT first came from the magnitude of Vout/Iin at 1 kHz with the 800 k sensor on the pad.
+   There the sensor sets the feedback factor, so the loop gain was only about 400. The integ
+   block now takes the susceptance of the copy without a sensor, 10.0025 pF at tt, where the
+   kit's area and perimeter terms give 10.001 pF.
+
+Model never held an output
+   The model took its second sample D after a2 fell, which in conversion happens together with
+   a1, so no output was ever held. The second sample is now taken D after a2 rises (intg
+   falls). The model's output also followed the ramp after the first sample, while the PGA
+   keeps its outputs shorted until the second sample. It now stays at zero until then, and the
+   model's integrator holds its level from the second sample on, as the hold switch does.
+
+High-code gains low at the slow corner
+   With each code read 0.9 us after a2, GAIN7 came out 9.878 at the slow corner, where D is
+   341 ns and the transfer left only 0.54 us to settle. The PGA block now reads each code
+   1.45 us after a2 (GAIN7 9.986).
+
+CPU time
+   Most of it is the transistor channel, whose 40 us carry a clock edge every 250 ns
+   (the CMFB clock runs while the outputs are shorted), each of them taking about 80 time
+   steps at the sign-off options. The PGA block stops its clock after the start-up for the
+   same reason. The bench runs one simulation at a time and prints its own CPU time
+   (``dbg_cpu_s``). The table is from ``signoff sim signoff/arrayramp.toml model -j 2``, two
+   corners side by side on a lightly loaded machine:
+
+   ======== =========== =========== ========= ========= ========
+   Corner   integ_block trim_block  pga_block channel   Total
+   ======== =========== =========== ========= ========= ========
+   tt       3.1 s       4.1 s       49 s      214 s     271 s
+   slow     4.2 s       3.5 s       50 s      222 s     279 s
+   fast     3.5 s       4.3 s       51 s      195 s     254 s
+   ======== =========== =========== ========= ========= ========
+
+   The per-deck times are wall times of single-threaded runs, so close to their CPU time. The
+   margin to 5 CPU minutes is small. The first timing, with a reset of 1 us and a start-up of
+   3.5 us, took 312 s at the fast corner, and a shorter PGA block, with 0.75 us from a2 to the
+   reading, left GAIN7 0.5 % low at tt.

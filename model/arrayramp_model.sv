@@ -7,10 +7,12 @@ module arrayramp_model #(
     parameter real VCM_INT = 0.6,
     parameter real V_SENSE = 0.5,
 
-    // integrator
+    // integrator: loop crossover, op-amp gain-bandwidth product, summing-node leakage
     parameter real C_INT   = 10e-12,
     parameter real VOS_INT = 0.0,
     parameter real GBW_INT = 5e6,
+    parameter real GBW_AMP = 13e6,
+    parameter real I_LEAK  = 0.0,
 
     // sample delay after rst fall and after intg fall
     parameter real D_SAMPLE = 200e-9,
@@ -54,6 +56,7 @@ module arrayramp_model #(
 
   localparam real PI = 3.141592653589793;
   localparam real TAU_INT = 1.0 / (2.0 * PI * GBW_INT);
+  localparam real R_LAG = 1.0 / (2.0 * PI * GBW_AMP * C_INT);
   localparam real TRACK_NS = 10.0;
 
   // sensors and offsets, which a testbench may change between runs
@@ -66,6 +69,7 @@ module arrayramp_model #(
   real t_start, v_start, i_sense;
   real sample1, sample2;
   bit  tracking = 1'b0;
+  bit  holding = 1'b0;
 
   function automatic real now_s();
     return $realtime * 1e-9;
@@ -90,13 +94,18 @@ module arrayramp_model #(
     return v;
   endfunction
 
-  // sensor current of the selected channel
-  // I = (V_CM,INT + vos_int - V_SENSE) / R, none while parked
+  // sensor current of the selected channel, none while parked
+  // While the output ramps at S = I/C_INT the pad sits S/(2 pi GBW_AMP) below
+  // V_CM,INT + vos_int, which acts as R_LAG in series with the sensor.
+  // Junction and gate leakage into the summing node opposes the current.
+  // I = (V_CM,INT + vos_int - V_SENSE) / (R + R_LAG) - I_LEAK
   function automatic real sensor_current();
     real current = 0.0;
-    if (!park)
+    if (!park && sel != 4'b0000) begin
       for (int k = 0; k < 4; k++)
-        if (sel[k]) current += (VCM_INT + vos_int - V_SENSE) / r_sense[k];
+        if (sel[k]) current += (VCM_INT + vos_int - V_SENSE) / (r_sense[k] + R_LAG);
+      current -= I_LEAK;
+    end
     return current;
   endfunction
 
@@ -124,6 +133,7 @@ module arrayramp_model #(
   end
 
   always @(negedge int_rst) begin
+    holding = 1'b0;
     t_start = now_s();
     v_start = VCM_INT + vos_int;
     i_sense = sensor_current();
@@ -131,7 +141,7 @@ module arrayramp_model #(
 
   // channel change while integrating: carry on from the present level
   always @(sel or park) begin
-    if (!int_rst) begin
+    if (!int_rst && !holding) begin
       v_start = ramp_level(now_s());
       t_start = now_s();
       i_sense = sensor_current();
@@ -149,25 +159,31 @@ module arrayramp_model #(
     end
   end
 
-  // second sample D after intg falls, then the output is held
-  always @(negedge a2) begin
+  // second sample D after intg falls (a2 rises), then the output is held and
+  // the integrator holds its level
+  always @(posedge a2) begin
     #(D_SAMPLE * 1e9);
-    if (a1 && tracking) begin
+    if (a1 && a2 && tracking) begin
       sample2  = ramp_level(now_s());
       tracking = 1'b0;
+      holding  = 1'b1;
+      v_start  = sample2;
+      t_start  = now_s();
+      i_sense  = 0.0;
       vout     = clip(gain_of(g) * (sample2 - sample1) + (1.0 + gain_of(g)) * ota_offset());
     end
   end
 
-  // PGA output: shorted in reset, open loop while calibrating, tracking after the first sample
+  // PGA output: shorted until the second sample, then held; open loop while calibrating
   always #(TRACK_NS) begin
     if (park)
       vout = pshort ? 0.0 : clip(A_OPEN * ota_offset());
     else if (!a1) begin
       vout     = 0.0;
       tracking = 1'b0;
-    end else if (tracking)
-      vout = clip(gain_of(g) * (ramp_level(now_s()) - sample1) + (1.0 + gain_of(g)) * ota_offset());
+      holding  = 1'b0;
+    end else if (!holding)
+      vout = 0.0;
   end
 
   // comparator, one decision on each cmp_clk rise

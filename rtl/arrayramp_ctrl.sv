@@ -51,8 +51,11 @@ module arrayramp_ctrl (
       // The first edge after release only aligns the search to the clock.
       START: mode_next = SEARCH;
 
+      // Track rst through the search too, so that a rise in the first cycle
+      // after cal_done still starts the first conversion.
       SEARCH: begin
-        cycle_next = cycle + 4'd1;
+        cycle_next   = cycle + 4'd1;
+        rst_low_next = !rst;
         if (cycle == 4'd15) begin
           if (cmp) code_next = code_next & ~trial;
           trial_next = trial >> 1;

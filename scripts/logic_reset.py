@@ -2,6 +2,7 @@
 """Icarus reset test of arrayramp_ctrl."""
 
 import argparse
+import collections
 import pathlib
 import re
 import subprocess
@@ -9,12 +10,16 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
+# option that names the bench file, its default file in tests/logic, the figure
+# that it prints, and whether it runs around the channel model
+Bench = collections.namedtuple("Bench", "option file figure model")
+
 
 class LogicError(Exception):
     pass
 
 
-def run_icarus(sources, image, figure):
+def run_icarus(sources, image, figure, plusargs=()):
     """Compile and run a testbench, and return the count that it printed as `figure = N`."""
     missing = [str(source) for source in sources if not pathlib.Path(source).is_file()]
     if missing:
@@ -29,40 +34,57 @@ def run_icarus(sources, image, figure):
     if done.returncode != 0:
         raise LogicError(f"iverilog failed:\n{done.stderr.strip()}")
 
-    # simulate
+    # simulate, passing each line on as it comes
     print(f"running {image.name}", flush=True)
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    for line in done.stdout.splitlines():
-        print(f"vvp: {line}", flush=True)
-    if done.returncode != 0:
-        raise LogicError(f"vvp failed with exit code {done.returncode}:\n{done.stderr.strip()}")
+    lines = []
+    with subprocess.Popen(["vvp", "-n", str(image), *plusargs], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            line = line.rstrip("\n")
+            print(f"vvp: {line}", flush=True)
+            lines.append(line)
+    if process.returncode != 0:
+        tail = "\n".join(lines[-5:])
+        raise LogicError(f"vvp failed with exit code {process.returncode}:\n{tail}")
 
     # read the figure
-    found = re.findall(rf"^{re.escape(figure)} = (\d+)\s*$", done.stdout, re.M)
+    found = [match.group(1) for line in lines
+             if (match := re.fullmatch(rf"{re.escape(figure)} = (\d+)\s*", line))]
     if len(found) != 1:
         raise LogicError(f"the testbench printed {len(found)} lines '{figure} = N', not one")
     return int(found[0])
 
 
-def command(description, bench, figure, arguments=None):
-    """Command line shared by the Icarus tests: compile the RTL with one bench and print its figure."""
+def command(description, benches, arguments=None):
+    """Command line shared by the Icarus tests: compile the RTL with each bench and print its figure."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--rtl", default=ROOT / "rtl" / "arrayramp_ctrl.sv")
-    parser.add_argument("--bench", default=ROOT / "tests" / "logic" / bench)
+    if any(bench.model for bench in benches):
+        parser.add_argument("--model", default=ROOT / "model" / "arrayramp_model.sv")
+    for bench in benches:
+        parser.add_argument(f"--{bench.option}", default=ROOT / "tests" / "logic" / bench.file)
     parser.add_argument("--build", default=ROOT / "build" / "logic")
     options = parser.parse_args(arguments)
-    image = pathlib.Path(options.build) / pathlib.Path(options.bench).with_suffix(".vvp").name
-    try:
-        value = run_icarus([options.rtl, options.bench], image, figure)
-    except LogicError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"{figure} = {value}")
-    return 0
+
+    # Run every bench even after one has failed, so that each figure that
+    # could be read is printed. A bench that failed prints no figure.
+    status = 0
+    for bench in benches:
+        path = pathlib.Path(getattr(options, bench.option.replace("-", "_")))
+        sources = [options.rtl, options.model, path] if bench.model else [options.rtl, path]
+        image = pathlib.Path(options.build) / path.with_suffix(".vvp").name
+        try:
+            value = run_icarus(sources, image, bench.figure)
+        except LogicError as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"{bench.figure} = {value}", flush=True)
+    return status
 
 
 def main(arguments=None):
-    return command(__doc__, "reset_tb.sv", "reset_unknowns", arguments)
+    return command(__doc__, [Bench("bench", "reset_tb.sv", "reset_unknowns", False)], arguments)
 
 
 if __name__ == "__main__":

@@ -3,11 +3,11 @@
 
 import sys
 
-from logic_reset import command
+from logic_reset import Bench, command
 
 
 def main(arguments=None):
-    return command(__doc__, "search_tb.sv", "failures", arguments)
+    return command(__doc__, [Bench("bench", "search_tb.sv", "failures", False)], arguments)
 
 
 if __name__ == "__main__":
