@@ -336,19 +336,21 @@ These flow settings mattered:
 * Fill cells without decap cells. A run with decap cells in the fill gave the same KLayout results.
 * The slang front end, which reads the SystemVerilog as it stands.
 
-The figures below come from the routed block with its extracted parasitics.
+The figures below come from the routed block with its extracted parasitics (``make flow`` of
+2026-12-24, after the logic learned to see a rise of rst in the first cycle after cal_done).
 
    ============================================ ========== ==========
    Figure                                       Slow       Fast
    ============================================ ========== ==========
-   Worst setup slack (ns)                       47.650     48.440
-   Worst hold slack (ns)                        0.373      0.129
+   Worst setup slack (ns)                       47.623     48.430
+   Worst hold slack (ns)                        0.372      0.128
    Slew, capacitance and fanout violators       0          0
    ============================================ ========== ==========
 
-Detailed routing ends with no violation in its third pass. The block has 186 cells besides fill
-(32 registers, 9 clock buffers, 53 buffers from port buffering and timing repair, 15 inverters and
-77 other gates) with 3086 um2 of cell area, 44 % of its 6985 um2 core. With the stock power ring
+Detailed routing ends with no violation in its fourth pass. The block has 187 cells besides fill
+with 3106 um2 of cell area. The run before that change had 186 (32 registers, 9 clock buffers,
+53 buffers from port buffering and timing repair, 15 inverters and 77 other gates) with
+3086 um2, 44 % of its 6985 um2 core. With the stock power ring
 the die is 119.6 x 119.6 um. The worst setup slack belongs to the phase paths: rst to a2 has the
 50 ns between the host's latest change and the outputs' settling, and the gates take about 1.3 ns
 of it. The worst hold slack is the state register's path to itself at the fast corner.
