@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first build, and the first circuit once
-after it. Each finding works a concrete
+after it. The last section holds the faults that the model bench and the logic testbench found
+in the model and the logic. Each finding works a concrete
 case through the plan, and names its failing case, its severity, the
 fix in the design, and the run that covers it. Runs are ``signoff run signoff/arrayramp.toml``
 rows unless stated otherwise; a row that is still unmet is listed in ``signoff/pending`` with its
@@ -84,7 +85,8 @@ First review
      - While calibrating, the integrator is parked in reset with every sensor on ``vdump``,
        and ``rst``, ``intg`` and ``ch`` are ignored. The first conversion starts at the first
        ``rst`` rise after ``cal_done``, and ``rst_n`` low restarts the calibration.
-     - ``convert`` toggles ``rst`` and ``intg`` during calibration; the Icarus search test
+     - ``convert`` toggles ``rst`` and ``intg`` during calibration; the Icarus search test and
+       the ``logic`` channel testbench
    * - R10
      - The controller orders the release edges on the 2 MHz clock, 0.5 us apart, longer than a
        20 kOhm integration.
@@ -214,3 +216,38 @@ Review of the first circuit
      - breaks the rule that no ideal element stands in the IP
      - A kit-transistor NOR and inverter do the OR.
      - ``cal``, every corner
+
+Model and logic
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The first model read 0.55 % of span at typical against the transistors, its slope 0.36 %
+       too steep, and its ramp 4.9 % fast at the fast corner. The integrator op-amp needs an
+       input of S/(2 pi GBW) while its output ramps at S, which acts as about 1.2 kOhm in series
+       with the sensor, and 5.7 nA of junction leakage leaves the summing node at 85 C.
+     - model_agree without margin
+     - The model has the op-amp's gain-bandwidth product (GBW_AMP) and the summing-node leakage
+       (I_LEAK) as parameters, both from the integrator's block run at each corner.
+     - ``model``, every corner
+   * - M2
+     - The model took its second sample after a2 fell. a2 rises when intg falls and falls only
+       at the next rise of rst, so the model never held an output.
+     - breaks the logic bench
+     - The second sample follows the rise of a2, D later, and the output is held from there.
+     - ``logic`` (channel testbench)
+   * - L1
+     - A host that keeps rst low across cal_done and raises it within the next 500 ns. The logic
+       began to look for rst low only at the first edge after cal_done, so it missed that rise
+       and the first conversion waited for the next one.
+     - breaks the first conversion after calibration
+     - The search state records rst at every edge as well, so the rise is seen.
+     - ``logic`` (channel testbench, case "rst rises 200 ns after cal_done")

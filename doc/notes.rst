@@ -296,8 +296,18 @@ CPU time of each bench
    ========== ====== ============ =============
 
    The whole of ``.ci/run`` took 136.2 CPU minutes (8124.9 s user and 48.4 s system) and
-   17 minutes 40 s on 8 cores, against the 140 CPU minutes that a 2-core CI machine allows.
+   17 minutes 40 s on 8 cores, against the 140 CPU minutes that a 2-core CI machine allowed.
    Settle and loop run once in each configuration.
+
+   The model, logic and flow benches came next. In the CI run on a clean clone of 2026-12-24
+   with all of them, the model bench took 277 to 279 CPU seconds a corner (13.9 minutes for
+   three), the flow 74 s, the logic bench about 2 s and the four planted faults 21 s of wall
+   time. The whole of ``.ci/run`` took 168.0 CPU minutes (10011.3 s user and 70.1 s system) and
+   24 minutes 58 s on 8 cores, against the 190 CPU minutes now allowed. In that run the
+   whole-channel benches took 10 to 25 % longer a run than in the table (cal 205 s, inl 566 s,
+   convert 432 s, from the start and end of each run's log), although their decks changed only
+   by the waveform file that cal now writes at its end. The cause was not traced, and the
+   figures of every row came out the same as before.
 
 Logic flow
 ----------
@@ -417,13 +427,6 @@ runs the reset test and then this testbench, and the ``logic`` bench prints both
 On the clean logic and model the testbench prints ``failures = 104``, so logic_bench stays open
 for the two misses below. With both fixed in copies it prints ``failures = 0``.
 
-Second sample of the model on the wrong edge of a2
-   The model took its second sample a delay D after a2 fell. The PGA's delay cell fires D after
-   a2 rises, which is when intg falls, and a host raises intg before rst falls (as the convert
-   bench does). a2 therefore fell only at the next rise of rst, and the model's output tracked the
-   ramp up to VOUT_MAX instead of holding (102 failed checks). The model now samples on the rise
-   of a2 and holds from there.
-
 A rise of rst in the first clock cycle after cal_done was lost
    The logic started to look for rst low at the first clock edge after cal_done. If rst was low
    when cal_done rose and rose within the next 500 ns, the logic never saw it low, and the first
@@ -436,7 +439,8 @@ Held output with the model's ramp error
    below), the testbench's expected outputs still used the bare ideal, and 24 conversions read up
    to 2.4 % low (channel 0, 50 kOhm). The expected output now takes the sensor current as the
    model does, (V_CM,INT + vos_int - V_SENSE)/(R + R_LAG) - I_LEAK, and every held output lies
-   within the tolerance of 0.2 % plus 0.1 mV.
+   within the tolerance of 0.2 % plus 0.1 mV. The model's own fault on the edge of a2, which the
+   testbench found first, is under the channel model below.
 
 Planted errors
    ``tests/test_logic.py`` applies each patch in ``tests/faults/logic`` to a copy of the RTL and

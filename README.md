@@ -21,12 +21,13 @@ C_INT = 10 pF. Full scale is 0.6 V differential around VDD/2.
 
 ## Results
 
-Figures of the CI run on a clean clone of 2026-12-24 (`make test`: `signoff run
-signoff/arrayramp.toml` and `signoff run signoff/ota_core.toml`). `ota_core` is drawn, and
-every bench simulates its extracted netlist (capacitance only, parallel fingers merged); the
-other blocks are hand-written transistor netlists with junction areas and estimated wire loads,
-and the logic runs in d_cosim. The "View" column says which. Rows still open are in
-`signoff/pending`.
+Figures of the last CI run on a clean clone of 2026-12-24 (`make test`: `signoff run
+signoff/arrayramp.toml` and `signoff run signoff/ota_core.toml`, both ending in SIGNOFF PASS).
+`ota_core` is drawn, and every bench simulates its extracted netlist (capacitance only, parallel
+fingers merged); the other blocks are hand-written transistor netlists with junction areas and
+estimated wire loads, and the logic runs in d_cosim. The "View" column says which. The only
+open row is the stretch row noise, in `signoff/pending`. The datasheet has the same table with
+the user's view of each figure.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -45,8 +46,12 @@ and the logic runs in d_cosim. The "View" column says which. Rows still open are
 | startup, 1 and 100 µs ramps | ≤ 10 µs | 1.74 µs | startup, slow | schematic | met |
 | gain_error, 3 sigma | reported | −3.0 % | integ, tt, 30 samples | schematic | reported |
 | noise at gain 10 (stretch) | ≤ 0.3 mV rms | 2.21 mV | noise, fast | extracted ota_core, rest schematic, estimate | missed |
-| logic_reset | 0 | 0 | Icarus | RTL | met |
-| model_agree, logic_bench, flow_drc, flow_setup, flow_hold | | | | | not built yet |
+| model_agree: model against the transistors on the inl points | ≤ 1 % of span | 0.165 % | model, slow | model against extracted ota_core, rest schematic | met |
+| logic_bench: calibration logic around the model | 0 failures | 0 | logic, Icarus | RTL with the model | met |
+| logic_reset | 0 | 0 | logic, Icarus | RTL | met |
+| flow_drc: routing violations | 0 | 0 | flow | routed logic | met |
+| flow_setup, slow and fast, 5 % derate | ≥ 0 ns | 47.6 ns | flow, slow | routed logic, extracted parasitics | met |
+| flow_hold, slow and fast, 5 % derate | ≥ 0 ns | 0.128 ns | flow, fast | routed logic, extracted parasitics | met |
 
 `signoff/ota_core.toml` ends in SIGNOFF PASS: the kit's KLayout DRC deck finds no error, LVS
 matches, and settling, pm_diff and pm_cm hold at every corner on the extracted block inside the
@@ -55,9 +60,17 @@ extracted wiring. `make lvs-kit` matches it with the kit's own LVS deck too.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
-That whole CI run took 136.2 CPU minutes (user 8124.9 s plus system 48.4 s, measured with
-`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME) and 17 minutes 40 s on
-8 cores, so about 70 minutes on a 2-core machine. The time of each bench is in the design notes.
+That whole CI run took 168.0 CPU minutes (user 10011.3 s plus system 70.1 s, measured with
+`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME) and 24 minutes 58 s on
+8 cores, so about 85 minutes on a 2-core machine, inside the 190 CPU minutes allowed. The time
+of each bench is in the design notes.
+
+The planted faults of `signoff run` are a start-up slip in the bias cell (caught by startup), a
+Miller capacitor of half its size in the integrator op-amp (caught by integ_pm, and it doubles
+the model's GBW_AMP), a missing gate via in the drawn `ota_core` (caught by LVS) and a logic that
+takes the channel and gain at every clock edge (caught by logic_bench).
+
+![routed control logic](doc/ctrl_layout.png)
 
 Runs outside CI, recorded in `records/`: `make seeds` (cal and trim on seeds 1 and 2 at the slow
 and fast corners), `make cal30` (30 samples of cal at the fast corner) and `make crossings`
@@ -81,8 +94,13 @@ calibration while the host toggles `rst` and `intg`, then 20 kΩ at gain 3 and 0
 
 The project needs these tools on the path: `signoff` (the sign-off command, installed on the
 design machine), `ngspice` with XSPICE and d_cosim, Icarus Verilog (`iverilog`, `vvp`), KLayout's
-Python module (in `$PYTHON_EXE` or from pip), GNU make, `patch`, Python 3 with pip, and the IHP
-SG13G2 kit under `$PDK_ROOT`.
+Python module (in `$PYTHON_EXE` or from pip), OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD, Yosys (with its built-in slang reader) and OpenSTA, GNU make, `patch`, Python 3 with
+pip, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is
+`SIGNOFF PASS` is signed off.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the IP for its user: pins, host
+timing, transfer function, calibration, the channel model and every figure.
 
 Run the main job, the `convert` bench at the typical corner; it prints the four channel outputs
 against their ideal values and writes `build/convert.png`:
@@ -107,6 +125,10 @@ Other targets:
 | `make cal30` | 30 mismatch samples of `cal` at the fast corner, into `records/cal30.txt` |
 | `make seeds` | `cal` and `trim` on two more draws at the slow and fast corners, into `records/seeds.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `records/crossings.txt` |
+| `make flow` | takes the logic through the kit's OpenROAD flow into `build/flow` and draws `doc/ctrl_layout.png` |
+| `make plots` | runs settle, loop, cal and model at the typical corner and draws the datasheet's curves into `doc/` |
+| `make linearity` | the channel model over 20 k to 800 k at every gain, into `records/linearity.txt` |
+| `make calibration` | the logic around the channel model over 1000 offsets, into `records/calibration.txt` |
 
 ## Layout of the project
 
@@ -116,9 +138,11 @@ Other targets:
 | `rtl/` | `arrayramp_ctrl.sv` (search, phases, channel and gain decode) and its d_cosim wrapper |
 | `benches/` | plain ngspice decks, one per bench of the specification's verification table |
 | `layout/` | klayout.db script that draws `ota_core`, and the run of the kit's LVS deck |
+| `model/` | real-number SystemVerilog model of the channel, its bench and the block decks that give its parameters |
+| `flow/` | OpenROAD flow configuration of the logic, its script and the corner timing |
 | `scripts/` | measurement scripts (numpy, scipy), the layout rule script and the Icarus logic runs |
-| `tests/` | script tests, logic benches and the planted faults |
+| `tests/` | script tests, the logic testbenches and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 | `sweeps/` | configuration of the crossing corners, for runs outside CI |
 | `records/` | summaries written by the long runs outside CI |
-| `doc/` | design review table, design notes and the layout picture |
+| `doc/` | datasheet, design review table, design notes and the pictures |
