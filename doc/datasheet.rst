@@ -31,9 +31,10 @@ T_INT = 0.25 to 0.4 µs reads 20 kΩ and 6 µs reads 350 to 800 kΩ at gain 3.
 
 C_INT is a MIM capacitor of the kit, so its process spread scales the output (about 11 pF at the
 slow cap corner and 9 pF at the fast one). The integrator's finite gain-bandwidth adds about
-1.2 kΩ in series with the sensor, which reads 20 kΩ about 6 % low and 800 kΩ 0.15 % low. The
-function rows below include both. The supply current during conversion is about 110 µA at
-1.2 V and 27 °C.
+1.2 kΩ in series with the sensor, which reads 20 kΩ about 6 % low and 800 kΩ 0.15 % low (the
+model's parameters at typical). The function rows below include both, and the convert bench of
+the same CI run reads 20 kΩ 5.3 % low at typical. The supply current during conversion is
+110 µA at 1.2 V and 27 °C (131.7 µW in that convert bench, transistors).
 
 Pinout
 ------
@@ -128,9 +129,10 @@ StrongARM comparator decides once in the last cycle. One extra half-step unit is
 the trial code during the search, so the search rounds to the nearest code instead of truncating.
 The code is kept until the next release of ``rst_n``.
 
-The trim step is about 0.25 mV at the OTA input at typical (0.22 mV at the slow corner and
-0.31 mV at the fast corner) and the half-span about 7 to 10 mV, which covers at least 4 sigma of
-the untrimmed offset. An offset beyond the trim range leaves the code at 0 or 63.
+The trim step is 0.25 mV at the OTA input at typical (0.22 mV at the slow corner and 0.31 mV at
+the fast corner, from the model bench's block runs) and the half-span 6.4 to 10.5 mV over the
+mismatch samples of the trim bench, which covers at least 4 sigma of the untrimmed offset. Both
+come from the CI run of the results below, with ota_core extracted. An offset beyond the trim range leaves the code at 0 or 63.
 
 .. image:: cal_search_tt.png
    :alt: trim code and open-loop OTA output during the calibration search, typical
@@ -210,8 +212,9 @@ simulates its extracted netlist with capacitance only.
 .. image:: ota_core_layout.png
    :alt: layout of ota_core
 
-The control logic is synthesised and routed by the kit's OpenROAD flow (``make flow``). The block
-is 119.6 × 119.6 µm with its power ring and has about 190 standard cells.
+The control logic is synthesised and routed by the kit's OpenROAD flow (``make flow``). In the run
+of 2026-12-24 the block is 119.6 × 119.6 µm with its power ring and has 187 standard cells besides
+fill.
 
 .. image:: ctrl_layout.png
    :alt: routed control logic

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 sys.path.insert(0, str(ROOT / "scripts"))
-from measures import MeasureError, need  # noqa: E402
+from measures import MeasureError, need, read_values  # noqa: E402
 
 # the project's own sub-blocks around the sign-off cells
 OWN_BLOCKS = ("integrator.spice", "pga.spice")
@@ -107,14 +107,7 @@ def check_log(text, names):
     for line in text.splitlines():
         if FATAL.match(line):
             raise BenchError(f"failed run: {line.strip()}")
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if match:
-            try:
-                values[match[1].lower()] = float(match[2])
-            except ValueError:
-                continue
+    values = read_values(text)
     found = {}
     for name in names:
         try:

@@ -29,7 +29,9 @@ def run_icarus(sources, image, figure, plusargs=()):
     image = pathlib.Path(image)
     image.parent.mkdir(parents=True, exist_ok=True)
     print(f"compiling {' '.join(pathlib.Path(source).name for source in sources)}", flush=True)
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+    # The bench, given last, finds its includes in its own folder.
+    include = f"-I{pathlib.Path(sources[-1]).resolve().parent}"
+    done = subprocess.run(["iverilog", "-g2012", include, "-o", str(image), *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise LogicError(f"iverilog failed:\n{done.stderr.strip()}")

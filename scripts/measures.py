@@ -14,17 +14,22 @@ class MeasureError(Exception):
     """A record is missing, garbled or not a finite number."""
 
 
-def read_log(path):
-    """Return {name: value} for every 'name = number' line; the last one wins."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no log at {path}")
+def read_values(text):
+    """Return {name: value} for every 'name = number' line of a text; the last one wins."""
     values = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = LINE.match(line)
         if match:
             values[match[1].lower()] = float(match[2])
     return values
+
+
+def read_log(path):
+    """Return {name: value} for every 'name = number' line of a log; the last one wins."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no log at {path}")
+    return read_values(path.read_text(errors="replace"))
 
 
 def need(values, name):

@@ -16,25 +16,7 @@ module channel_tb;
   localparam real TOLERANCE_SHARE = 2e-3;
   localparam real TOLERANCE_FLOOR = 0.1e-3;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'bx;
-  logic       rst = 1'b0;
-  logic       intg = 1'b0;
-  logic [1:0] ch = 2'd0;
-  logic [2:0] gain = 3'd0;
-
-  logic       int_rst, park, cal, a1, a2, pshort, cmp_clk, half, cal_done, cmp;
-  logic [3:0] sel;
-  logic [2:0] g;
-  logic [5:0] trim;
-  real        vout, vint;
-
-  arrayramp_ctrl dut (.*);
-
-  arrayramp_model model (
-      .int_rst, .park, .sel, .a1, .a2, .g, .pshort, .cmp_clk, .trim, .half,
-      .cmp, .vout, .vint
-  );
+  `include "channel_harness.svh"
 
   // The clock starts at an odd phase, so the host's edges fall anywhere in a cycle.
   initial begin
@@ -316,6 +298,18 @@ module channel_tb;
   endtask
 
   // run one conversion as a host would and check its phases and held output
+  // host reset phase, then rst falls with intg already high
+  task automatic start_integration(input int channel, input int code);
+    ch = channel;
+    gain = code;
+    #(SETUP_NS);
+    rst = 1'b1;
+    #(RESET_NS - LEAD_NS);
+    intg = 1'b1;
+    #(LEAD_NS);
+    rst = 1'b0;
+  endtask
+
   task automatic convert(input string where, input int channel, input int code, input real int_ns,
                          output real held);
     real want, tolerance;
@@ -434,14 +428,7 @@ module channel_tb;
     calibrate(-0.9e-3, 0);
     settle_host();
     for (int round = 0; round < 3; round++) begin
-      ch = 2'd2;
-      gain = 3'd2;
-      #(SETUP_NS);
-      rst = 1'b1;
-      #(RESET_NS - LEAD_NS);
-      intg = 1'b1;
-      #(LEAD_NS);
-      rst = 1'b0;
+      start_integration(2, 2);
       started = $realtime;
 
       // the first move comes right after the fall of rst, before the next clock edge
@@ -483,14 +470,7 @@ module channel_tb;
     end_case();
 
     begin_case("rst_n low during integration");
-    ch = 2'd2;
-    gain = 3'd5;
-    #(SETUP_NS);
-    rst = 1'b1;
-    #(RESET_NS - LEAD_NS);
-    intg = 1'b1;
-    #(LEAD_NS);
-    rst = 1'b0;
+    start_integration(2, 5);
     #(600 + jitter(500));
     rst_n = 1'b0;
     #1 expect_reset("rst_n low during integration");
