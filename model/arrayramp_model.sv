@@ -122,7 +122,7 @@ module arrayramp_model #(
     return vos_ota + (real'(trim) - 32.0) * TRIM_STEP - (half ? TRIM_HALF : 0.0);
   endfunction
 
-  // reset opens: a new ramp from the reset level
+  // start in reset
   initial begin
     t_start = 0.0;
     v_start = VCM_INT + VOS_INT;
@@ -132,6 +132,7 @@ module arrayramp_model #(
     cmp     = 1'b0;
   end
 
+  // reset opens: a new ramp from the reset level
   always @(negedge int_rst) begin
     holding = 1'b0;
     t_start = now_s();
@@ -150,7 +151,7 @@ module arrayramp_model #(
 
   always #(TRACK_NS) vint = ramp_level(now_s());
 
-  // first sample D after rst falls, then the output tracks the ramp
+  // first sample D after rst falls
   always @(posedge a1) begin
     #(D_SAMPLE * 1e9);
     if (a1) begin
