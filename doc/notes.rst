@@ -303,7 +303,8 @@ CPU time of each bench
    with all of them, the model bench took 277 to 279 CPU seconds a corner (13.9 minutes for
    three), the flow 74 s, the logic bench about 2 s and the four planted faults 21 s of wall
    time. The whole of ``.ci/run`` took 168.0 CPU minutes (10011.3 s user and 70.1 s system) and
-   24 minutes 58 s on 8 cores, against the 190 CPU minutes now allowed. In that run the
+   24 minutes 58 s on 8 cores, against the 190 CPU minutes now allowed, and 167.3 CPU minutes
+   (9962.0 s and 75.1 s) in the last run, after the review's changes to the scripts. In that run the
    whole-channel benches took 10 to 25 % longer a run than in the table (cal 205 s, inl 566 s,
    convert 432 s, from the start and end of each run's log), although their decks changed only
    by the waveform file that cal now writes at its end. The cause was not traced, and the

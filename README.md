@@ -60,9 +60,10 @@ extracted wiring. `make lvs-kit` matches it with the kit's own LVS deck too.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
-That whole CI run took 168.0 CPU minutes (user 10011.3 s plus system 70.1 s, measured with
-`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME) and 24 minutes 58 s on
-8 cores, so about 85 minutes on a 2-core machine, inside the 190 CPU minutes allowed. The time
+That whole CI run took 167.3 CPU minutes (user 9962.0 s plus system 75.1 s, measured with
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit ef30436 with an empty HOME) and
+25 minutes 14 s on 8 cores, so about 84 minutes on a 2-core machine, inside the 190 CPU minutes
+allowed. The run before it, on commit 2f81e25, gave the same figures in 168.0 CPU minutes. The time
 of each bench is in the design notes.
 
 The planted faults of `signoff run` are a start-up slip in the bias cell (caught by startup), a
