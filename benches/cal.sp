@@ -54,7 +54,9 @@ xor3 a2l a2t a2n vdd 0 nor2
 xor4 a2n a2 vdd 0 inv4
 
 * bias, gain stage, comparator and logic
-xbias vdd 0 ib_int ib_ota ib_dly bias
+xbias vdd 0 ib_int ib_ota ib_dly ib_rail ib_ref bias
+xmrail ib_rail ib_rail 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xmref ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xmload ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 xpga vdd 0 vin vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota ib_dly
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga

@@ -1,5 +1,6 @@
 Integrator loop gain and offset
 .include ../cells/bias.spice
+.include ../cells/quiet_rail.spice
 .include ../cells/integrator.spice
 .include ../cells/sensor_mux.spice
 
@@ -18,15 +19,19 @@ vsn vsense 0 0.5
 * 20 kHz, far under the 2 to 20 MHz crossovers.
 vsi vsense_int 0 0.6
 
-* One copy of the channel: bias, integrator, mux, four sensors with their 10 pF leads (off-chip,
-* so ideal elements), and the PGA's C1 load behind 2 kOhm of switch resistance.
+* One copy of the channel: bias, quiet rail, integrator, mux, four sensors with their 10 pF leads
+* (off-chip, so ideal elements), and the PGA's C1 load behind 2 kOhm of switch resistance. The
+* loop is broken between the op-amp input and the sense node, which the sense switch leaves at
+* kilohms, so a voltage and a current injection there are combined.
 .subckt loop_case vdd vss vcmint vsense vdump rst hold rsens=20k cpga=10p
-xbias vdd vss ib ib_ota ib_dly bias
+xbias vdd vss ib ib_ota ib_dly ib_rail ib_ref bias
+xrail vdd vss ib_rail ib_ref vq quiet_rail
 xmo ib_ota ib_ota vss vss sg13_lv_nmos w=6u l=2.4u ng=1
 xmd ib_dly ib_dly vss vss sg13_lv_nmos w=2u l=4u ng=1
-xint vdd vss vcmint force fb ninv out ib rst hold vss integrator
-xmux vdd vss pad0 pad1 pad2 pad3 vdump force fb vdd vss vss vss hold sensor_mux
+xint vdd vss vq vcmint force fb ninv out ib rst hold vss integrator
+xmux vdd vss vq pad0 pad1 pad2 pad3 vdump force fb vdd vss vss vss hold sensor_mux
 vtest ninv fb dc 0 ac 1
+itest vss ninv dc 0 ac 0
 rdc out force 1meg
 xrpga out pga vss rppd w=1u l=7.7u
 xcpga pga vcmint cap_cmim w={sqrt(cpga/1.5e-15)*1u} l={sqrt(cpga/1.5e-15)*1u}
@@ -68,14 +73,31 @@ if mismatch > 0
   quit
 end
 
-* measure the loop gain of every state
+* inject voltage, then current, into every state
+ac dec 40 10 1g
+set tvplot = $curplot
+foreach case rst20 rst800 int20 int800 hld20 hld800
+  let tv_{$case} = -v(x{$case}.fb) / v(x{$case}.ninv)
+end
+reset
+foreach case rst20 rst800 int20 int800 hld20 hld800
+  alter @v.x{$case}.vtest[acmag] = 0
+  alter @i.x{$case}.itest[acmag] = 1
+end
 ac dec 40 10 1g
 foreach case rst20 rst800 int20 int800 hld20 hld800
-  let loop = -v(x{$case}.fb) / v(x{$case}.ninv)
+  let iy = i(v.x{$case}.vtest)
+  let ti_{$case} = iy / (1 - iy)
+end
+
+* combine the injections and read each margin
+foreach case rst20 rst800 int20 int800 hld20 hld800
+  let tv = {$tvplot}.tv_{$case}
+  let loop = (tv * ti_{$case} - 1) / (tv + ti_{$case} + 2)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
   meas ac dbg_fc_{$case} when loop_db=0 cross=last
-  meas ac dbg_phase_{$case} find loop_deg when loop_db=0 cross=last
+  meas ac dbg_phase_{$case} find loop_deg at=dbg_fc_{$case}
   let margin = 180 + dbg_phase_{$case}
   let dbg_pm_{$case} = margin - 360 * floor((margin + 180) / 360)
 end

@@ -40,7 +40,9 @@ rt0 vss t0 1k
 rhalf vss half 1k
 
 * bias the PGA and load the integrator output
-xbias vdd vss ib_int ib_ota ib_dly bias
+xbias vdd vss ib_int ib_ota ib_dly ib_rail ib_ref bias
+xmrail ib_rail ib_rail vss vss sg13_lv_nmos w=2u l=4u ng=1
+xmref ib_ref ib_ref vss vss sg13_lv_nmos w=2u l=4u ng=1
 xmload ib_int ib_int vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * load the PGA with the ADC and the comparator

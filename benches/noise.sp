@@ -1,5 +1,6 @@
 arrayramp output noise estimate at gain 10, 800 k, 4 us
 .include ../cells/bias.spice
+.include ../cells/quiet_rail.spice
 .include ../cells/sensor_mux.spice
 .include ../cells/integrator.spice
 .include ../cells/pga.spice
@@ -17,7 +18,8 @@ rdp vdp0 vdump 50
 * that the operating point is the reset level instead of a rail; the small-
 * signal circuit is the same. The bench resistor across C_INT gives the
 * integrator a DC point and adds under 0.1 % of the sensor's current noise.
-xbias1 vdd 0 ib_int ib_ota1 ib_dly1 bias
+xbias1 vdd 0 ib_int ib_ota1 ib_dly1 ib_rail ib_ref bias
+xrail vdd 0 ib_rail ib_ref vq quiet_rail
 xmd1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=2u l=2u ng=1
 xmd2 ib_dly1 ib_dly1 0 0 sg13_lv_nmos w=2u l=4u ng=1
 rs0 sens0 vcmint 800k
@@ -33,8 +35,8 @@ vsel1 sel1 0 0
 vsel2 sel2 0 0
 vsel3 sel3 0 0
 vlow low 0 0
-xmux vdd 0 sens0 sens1 sens2 sens3 vdump force fb sel0 sel1 sel2 sel3 low sensor_mux
-xint vdd 0 vcmint force fb fb vint ib_int low low low integrator
+xmux vdd 0 vq sens0 sens1 sens2 sens3 vdump force fb sel0 sel1 sel2 sel3 low sensor_mux
+xint vdd 0 vq vcmint force fb fb vint ib_int low low low integrator
 rdc vint force 1g
 cload vint 0 5p
 
@@ -42,7 +44,9 @@ cload vint 0 5p
 * node have no DC path of their own, so bench paths of 20 to 100 MOhm hold
 * them where the switched-capacitor loops would; their noise lies below
 * 10 kHz and is left out of the integration.
-xbias2 vdd 0 ib_int2 ib_ota ib_dly bias
+xbias2 vdd 0 ib_int2 ib_ota ib_dly ib_rail2 ib_ref2 bias
+xmd4 ib_rail2 ib_rail2 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xmd5 ib_ref2 ib_ref2 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xmd3 ib_int2 ib_int2 0 0 sg13_lv_nmos w=2u l=2u ng=1
 vhigh high 0 {vdd}
 vclk clk 0 0

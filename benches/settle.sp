@@ -40,7 +40,9 @@ rt0 0 t0 1k
 rhalf 0 half 1k
 
 * bias the PGA and load the integrator output
-xbias vdd 0 ib_int ib_ota ib_dly bias
+xbias vdd 0 ib_int ib_ota ib_dly ib_rail ib_ref bias
+xmrail ib_rail ib_rail 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xmref ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xmload ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * load the PGA with the ADC and the comparator

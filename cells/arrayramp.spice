@@ -1,6 +1,7 @@
 * arrayramp top level
 
 .include bias.spice
+.include quiet_rail.spice
 .include sensor_mux.spice
 .include integrator.spice
 .include pga.spice
@@ -10,12 +11,13 @@
 .subckt arrayramp vdd vss sens0 sens1 sens2 sens3 vcmint vdump clk rst_n rst intg
 + ch0 ch1 gain0 gain1 gain2 outp outn cal_done
 
-* bias currents
-xbias vdd vss ib_int ib_ota ib_dly bias
+* bias currents and the quiet rail
+xbias vdd vss ib_int ib_ota ib_dly ib_rail ib_ref bias
+xrail vdd vss ib_rail ib_ref vq quiet_rail
 
 * sensor multiplexer and integrator
-xmux vdd vss sens0 sens1 sens2 sens3 vdump force fb sel0 sel1 sel2 sel3 hold sensor_mux
-xint vdd vss vcmint force fb fb vint ib_int int_rst hold park integrator
+xmux vdd vss vq sens0 sens1 sens2 sens3 vdump force fb sel0 sel1 sel2 sel3 hold sensor_mux
+xint vdd vss vq vcmint force fb fb vint ib_int int_rst hold park integrator
 
 * gain stage with its trim and calibration comparator
 xpga vdd vss vint vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota ib_dly

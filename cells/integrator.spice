@@ -1,6 +1,6 @@
 * Switched-current integrator
 
-.subckt integrator vdd vss vcmint force fb ninv out ib int_rst hold park
+.subckt integrator vdd vss vq vcmint force fb ninv out ib int_rst hold park
 .include opamp_int.spice
 .include gates.spice
 
@@ -10,15 +10,15 @@ xamp vdd vss vcmint ninv out ib int_rst opamp_int
 xcint out force cap_cmim w=81.6u l=81.6u $ 10 pF
 
 * reset switch
-xrst int_rst rston rstoff vdd vss buf2
-xmrn out rston force vss sg13_lv_nmos w=24u l=1u ng=4 $ long channel at 0.6 V, 0.78 kOhm at ss, 1.08 V, 0 C with the pMOS
-xmrp out rstoff force vdd sg13_lv_pmos w=24u l=1u ng=4 $ pMOS half of the switch
+* pMOS on the quiet rail as in the multiplexer. Its driver takes a gate
+* charge from the rail as rst falls, which the rail recovers within about
+* 40 ns, well before the first sample.
+xrst int_rst rstoff vq vss inv4
+xmr out rstoff force vq sg13_lv_pmos w=32u l=0.2u ng=8 $ 1.0 kOhm at ss, 1.08 V, 0 C
 
 * hold switch
-xhold hold park holdoff vdd vss nor2
-xholdon holdoff holdon vdd vss inv4
-xmhn force holdon fb vss sg13_lv_nmos w=8u l=1u ng=2 $ drives only the op-amp gate, 2.5 kOhm at ss, 1.08 V, 0 C with the pMOS
-xmhp force holdoff fb vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS half of the switch
+xhold hold park holdoff vq vss nor2
+xmh force holdoff fb vq sg13_lv_pmos w=6u l=0.2u ng=2 $ drives only the op-amp gate, 5 kOhm at ss, 1.08 V, 0 C
 
 * wire loads
 xcw1 out vss cparasitic c=40f
