@@ -10,11 +10,11 @@ xamp vdd vss vcmint ninv out ib int_rst opamp_int
 xcint out force cap_cmim w=81.6u l=81.6u $ 10 pF
 
 * reset switch
-* pMOS on the quiet rail as in the multiplexer. Its driver takes a gate
-* charge from the rail as rst falls, which the rail recovers within about
-* 40 ns, well before the first sample.
-xrst int_rst rstoff vq vss inv4
-xmr out rstoff force vq sg13_lv_pmos w=32u l=0.2u ng=8 $ 1.0 kOhm at ss, 1.08 V, 0 C
+* An nMOS with its off level at vss, because the output side swings to
+* 0.95 V, above the quiet rail that the pMOS switches stand on. It is off
+* through every integration, so its gate at VDD in reset is harmless.
+xrst int_rst rston rstoff vdd vss buf2
+xmr out rston force vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 0.83 kOhm at ss, 1.08 V, 0 C; 0.5 um keeps the low threshold of 1 um
 
 * hold switch
 xhold hold park holdoff vq vss nor2
