@@ -4,9 +4,10 @@ PYTHON ?= python3
 BUILD := build
 VVP := $(BUILD)/rtl/arrayramp_ctrl.vvp
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every sign-off configuration, by name, so that a missing one stops the run
+CONFIGS := signoff/arrayramp.toml signoff/ota_core.toml
 
-.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings calibration
+.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings calibration supply
 
 all: rtl
 
@@ -26,10 +27,10 @@ convert: deps rtl extracted
 	signoff sim signoff/arrayramp.toml convert --corner tt --out $(BUILD)/convert
 	$(PYTHON) scripts/plot_convert.py $$(dirname $$(find $(BUILD)/convert -name convert_waves.txt | head -1)) $(BUILD)/convert.png
 
-# datasheet curves from the settle, loop, cal and model benches at the typical corner
+# datasheet curves from the settle, loop, cal, model and supply_ac benches at the typical corner
 .PHONY: plots
 plots: deps rtl extracted
-	signoff sim signoff/arrayramp.toml settle loop cal model --corner tt --samples 0 --out $(BUILD)/plots | tee $(BUILD)/plots.txt
+	signoff sim signoff/arrayramp.toml settle loop cal model supply_ac --corner tt --samples 0 --out $(BUILD)/plots | tee $(BUILD)/plots.txt
 	$(PYTHON) scripts/plot_datasheet.py $(BUILD)/plots/spec doc
 
 # run the script and logic tests, the layout checks of our own, then every sign-off configuration
@@ -38,7 +39,7 @@ test: check rules lvs-kit signoff
 check: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl extracted
+signoff: deps rtl extracted $(CONFIGS)
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
@@ -106,3 +107,11 @@ linearity: deps extracted
 	mkdir -p records
 	signoff sim signoff/arrayramp.toml model --corner tt -j 2 --out $(BUILD)/linearity | tee $(BUILD)/linearity.txt
 	$(PYTHON) model/linearity.py --params $(BUILD)/linearity/spec/model/tt/model_params.svh --transcript $(BUILD)/linearity.txt --build $(BUILD)/linearity/model --out records/linearity.txt
+
+# supply steps at the start, middle and end of integration and ripple at
+# three frequencies and four phases, at every corner
+supply: deps rtl extracted
+	mkdir -p records
+	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at step_at=0,0.5,1 -j 2 --out $(BUILD)/supply_step | tee $(BUILD)/supply_step.txt
+	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at frq=100k,1meg,13.56meg --at phase=0,1.5708,3.1416,4.7124 -j 2 --out $(BUILD)/supply_ripple | tee $(BUILD)/supply_ripple.txt
+	$(PYTHON) scripts/record.py --title "supply steps and ripple, every corner (make supply)" $(BUILD)/supply_step.txt $(BUILD)/supply_ripple.txt > records/supply.txt

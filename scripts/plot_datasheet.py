@@ -140,6 +140,23 @@ def plot_conductance(folder, png, plt):
     print(f"conductance: span {span * 1e3:.1f} mV, wrote {png}")
 
 
+def plot_supply(folder, png, plt):
+    frequency, (output, rail) = read_columns(folder / "supply_ac.txt", 2)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.loglog(frequency, output, label="integrator output")
+    axis.loglog(frequency, rail, label="quiet rail")
+    for marker in (100e3, 1e6, 13.56e6):
+        axis.axvline(marker, color="grey", lw=0.6, ls=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|v / vdd|")
+    axis.legend(fontsize=8)
+    axis.set_title("Supply to integrator output, integrate phase, 800 k, typical")
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+    at_1m = np.interp(np.log10(1e6), np.log10(frequency), output)
+    print(f"supply: {at_1m:.4f} V/V at 1 MHz, wrote {png}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="the spec folder of a signoff sim run at tt")
@@ -157,6 +174,7 @@ def main():
     plot_loop(spec / "loop" / "tt", doc / "loop_gain_tt.png", plt)
     plot_cal(spec / "cal" / "tt", doc / "cal_search_tt.png", plt, args.vdd)
     plot_conductance(spec / "model" / "tt", doc / "conductance_tt.png", plt)
+    plot_supply(spec / "supply_ac" / "tt", doc / "supply_tt.png", plt)
 
 
 if __name__ == "__main__":
