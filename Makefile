@@ -7,7 +7,7 @@ VVP := $(BUILD)/rtl/arrayramp_ctrl.vvp
 # every sign-off configuration, by name, so that a missing one stops the run
 CONFIGS := signoff/arrayramp.toml signoff/ota_core.toml
 
-.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings calibration supply
+.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings calibration supply hold
 
 all: rtl
 
@@ -115,3 +115,9 @@ supply: deps rtl extracted
 	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at step_at=0,0.5,1 -j 2 --out $(BUILD)/supply_step | tee $(BUILD)/supply_step.txt
 	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at frq=100k,1meg,13.56meg --at phase=0,1.5708,3.1416,4.7124 -j 2 --out $(BUILD)/supply_ripple | tee $(BUILD)/supply_ripple.txt
 	$(PYTHON) scripts/record.py --title "supply steps and ripple, every corner (make supply)" $(BUILD)/supply_step.txt $(BUILD)/supply_ripple.txt > records/supply.txt
+
+# the PGA holding its output for 100 us after the settle bench's step, slow and fast
+hold: deps rtl extracted
+	mkdir -p records
+	signoff sim signoff/arrayramp.toml settle --corner slow,fast --at thold=106u -j 2 --out $(BUILD)/hold | tee $(BUILD)/hold.txt
+	$(PYTHON) scripts/record.py --title "held output over 100 us, slow and fast corners (make hold)" $(BUILD)/hold.txt > records/hold.txt

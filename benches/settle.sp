@@ -4,7 +4,7 @@ arrayramp PGA settling at gain 10, 0.5 V differential output step
 .include ../cells/comparator.spice
 
 .param vdd=1.2
-.param tsup=1u ta1=3u tstep=3.6u ta2=4u tend=6u
+.param tsup=1u ta1=3u tstep=3.6u ta2=4u tend=6u thold=26u
 
 * ramp up the supply and the reference, decoupled by 1 nF with 1 Ohm of ESR,
 * then step vin 50 mV between the samples
@@ -53,32 +53,42 @@ con outn 0 1p
 xcmp vdd 0 outp outn cmp_clk cmp comparator
 rcc 0 cmp_clk 1k
 
-.save v(outp) v(outn) v(xpga.xf0) v(vdd)
+.save v(outp) v(outn) v(xpga.xf0) v(vdd) v(vgp) v(vgn)
 * Steps of 5 ns move settle_ns by under 1 ns against steps of 1 ns with
 * reltol=1e-4.
-.tran 1n {tend} 0 5n
+.tran 1n {thold} 0 5n
 .options method=gear
 
 .control
 set num_threads=1
 run
 
-* find the transfer edge and the settled value over the last 100 ns
+* find the transfer edge and the settled value over 100 ns at tend
 * The transfer enable xf0 can also rise during the supply ramp, so its last
 * rise is taken.
 let vd = v(outp)-v(outn)
 let last = length(time)-1
 let vhalf = v(vdd)[last]/2
-let tfinal = time[last]
-let twindow = tfinal-100n
 meas tran dbg_txfer when v(xpga.xf0)=$&vhalf rise=last
-meas tran dbg_vfinal avg vd from=$&twindow to=$&tfinal
+meas tran dbg_vfinal avg vd from=5.9u to=6u
 
 * find the last exit from the 1 mV band
 let err = abs(vd-dbg_vfinal)-1m
-meas tran dbg_tlast when err=0 cross=last
+meas tran dbg_tlast when err=0 cross=last from=0 to=6u
 let settle_ns = (dbg_tlast-dbg_txfer)*1e9
 print settle_ns
+
+* drift of the held output and of the virtual grounds from 6 us to the end
+let tlast = time[length(time)-1]
+let tlate = tlast-100n
+let hold_us = (tlast-6u)*1e6
+meas tran dbg_vd_late avg vd from=$&tlate to=$&tlast
+let hold_drift_uv_per_us = (dbg_vd_late-dbg_vfinal)/hold_us*1e6
+let vgcm = (v(vgp)+v(vgn))/2
+meas tran dbg_vg_early avg vgcm from=5.9u to=6u
+meas tran dbg_vg_late avg vgcm from=$&tlate to=$&tlast
+let vg_drift_mv_per_us = (dbg_vg_late-dbg_vg_early)/hold_us*1000
+print hold_us hold_drift_uv_per_us vg_drift_mv_per_us
 wrdata settle_waves.txt vd v(xpga.xf0)
 quit
 .endc

@@ -25,6 +25,57 @@ Current spread over corners
    not change it. The receivers were checked at that spread instead (see the OTA and delay cell
    entries).
 
+Switches and quiet rail
+-----------------------
+
+Supply steps reached the summing node through the switch gates
+   At tt, 800 kOhm, gain 10 and 4 us, a 10 mV supply step in the middle of integration moved the
+   held output by -0.43 mV at the PGA input (scratch deck of the channel without the logic,
+   schematic with ota_core extracted), the whole of the 0.5 mV offset that the calibration wins.
+   In AC the supply reached the integrator output with 0.050 V/V at 100 kHz. The selected
+   channel's force and sense switches had their nMOS gates at VDD, about 0.4 pF from VDD to the
+   summing node, so each supply change put its charge on C_INT, and the pMOS wells at VDD added
+   the rest. Every switch on the force, sense and pad nodes is now a pMOS whose on level is vss
+   and whose off level and well are a quiet rail (``quiet_rail``), so no gate or well that
+   follows VDD touches those nodes. The same AC run then gives 0.0148 V/V at 100 kHz, and the
+   step moves the output by 0.084 mV at the PGA input (supply bench at tt, with the first op-amp);
+   what remains is the integrator op-amp's own supply rejection (see the op-amp entries).
+
+Summing-node leakage of 5.7 nA at the fast corner
+   The model bench's I_LEAK read 5.7 nA at ff, 1.32 V and 85 C, which reads 800 kOhm 4.6 % low
+   and moves with temperature. An operating point of the integrator with every device's terminal
+   currents showed that it was gate tunnelling, not junction leakage: the selected channel's nMOS
+   force switch (24u/1u) passed 3.96 nA and its sense switch 1.32 nA from the gate at VDD into
+   the channel at 0.6 V, across 2.15 nm of oxide, while every junction on those nodes leaked
+   under 0.1 nA. The pMOS switches tunnel about six times less for their area with 0.6 V across
+   the oxide, and at L = 0.2 um (whose threshold at ss, 0 C is within 20 mV of 1 um's) the same
+   resistance takes a quarter of the gate area of L = 0.5 um. I_LEAK is now 0.33 nA at the fast
+   corner against the aim of 0.6 nA (model bench, schematic, before the op-amp change).
+
+Integrator reset switch above the rail
+   The convert bench stopped with "timestep too small" at the second sample of the 20 kOhm
+   conversion (65.64 us, tt). The integrator output was passing 0.885 V, the level of the quiet
+   rail, which was the reset switch's well and off level, so the off switch was starting to
+   conduct from the output into the summing node, and its drain junction would forward-bias at
+   the slow corner. The reset switch is now an nMOS with its off level at vss (24u/0.5u,
+   0.83 kOhm at ss, 1.08 V, 0 C). It is off through every integration, so its gate at VDD
+   during reset puts no supply charge into a conversion.
+
+Integrator loop gain read a false crossing
+   With the sense switch at kilohms, a voltage injection between the op-amp input and the sense
+   node read the loop gain back above 0 dB near 200 to 500 MHz, so the integ bench took its
+   margin at a false last crossing (-113 degrees) and the model bench read GBW_INT as 535 MHz.
+   Both benches now combine a voltage and a current injection at that break, as the loop bench
+   does for the PGA, and take the last crossing of the combined loop gain.
+
+Quiet rail referred through a second mirror
+   The first rail copied the bias current through its own nMOS and pMOS mirrors into the
+   reference resistor, and its level moved 0.18 V/V with the supply at 100 kHz (rail bench, tt).
+   The mirror's pMOS gate tracked VDD only to 3 %. The bias cell now feeds the reference
+   resistor from an output of its own (``ib_ref``), and the rail moves 0.053 V/V at 100 kHz and
+   0.007 V/V at 13.56 MHz. The rail reaches the integrator output with 0.0075 V/V, so this adds
+   0.0004 V/V there.
+
 Integrator op-amp
 -----------------
 

@@ -54,8 +54,8 @@ def plot_settle(folder, png, plt):
     if len(rises) == 0:
         raise MeasureError("the transfer enable never rises")
     edge = time[rises[-1] + 1]
-    final = vdiff[-1]
-    shown = time >= edge - 0.2e-6
+    shown = (time >= edge - 0.2e-6) & (time <= edge + 1.6e-6)
+    final = np.mean(vdiff[(time > edge + 1.5e-6) & (time <= edge + 1.6e-6)])
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     axes[0].plot((time[shown] - edge) * 1e9, vdiff[shown] * 1e3)
     axes[0].set_ylabel("outp - outn (mV)")
