@@ -91,7 +91,7 @@ seeds: deps rtl extracted
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
 crossings: deps rtl extracted
 	mkdir -p records
-	signoff sim sweeps/crossings.toml startup integ comparator trim settle loop cal --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
+	signoff sim sweeps/crossings.toml startup integ comparator trim settle loop cal delay --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
 	$(PYTHON) scripts/record.py --title "block benches at the crossings (make crossings)" $(BUILD)/crossings.txt > records/crossings.txt
 
 # calibration of the logic around the channel model over 1000 fixed-seed offsets

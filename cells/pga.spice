@@ -5,19 +5,41 @@
 .include ota_core.spice
 
 * Sample delay cell
-* The capacitor is precharged while a is low and discharged by a mirrored
-* current once a rises, so s rises D = C (vdd - Vtrip) / I later and falls
-* within a few ns of a falling. Both cells share one bias diode, so D
-* matches between them at every corner.
-.subckt sdelay a s nbias vdd vss
-xpre ramp a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fast precharge, under 1 ns into 170 fF
-xsw ramp a mid vss sg13_lv_nmos w=1u l=0.5u ng=1 $ gates the sink, L kept above minimum for low injection
-xsink mid nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 0.5 uA from the 1 uA diode, long L for matching and output resistance
-xcap ramp vss cap_cmim w=10.5u l=10.5u $ 165 fF sets D near 200 ns with 0.5 uA
-xtp1 sn ramp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ trip inverter, large area so its threshold mismatch adds under 2 ns
-xtn1 sn ramp vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-x2 sn sb vdd vss inv
+* The ramp is precharged while a is low. Once a rises, a long nMOS stack with
+* its gate at VDD discharges it, s rises D later as the ramp crosses the trip
+* inverter's threshold, and s falls within a few ns of a falling.
+* The stack is not mirrored from the bias. A mirror large enough for this
+* matching loaded the shared bias line so heavily that it settled for
+* microseconds after power-up, and its gate charge moved with the other cell's
+* ramp. D therefore follows the stack's drive, not the bias current. The
+* sizing comments give each part's share of sigma(D2 - D1) at tt.
+.subckt sdelay a s vdd vss
+
+* precharge
+xpre ramp a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ recharges the ramp so that s falls 1.8 to 2.8 ns after a
+
+* stack gate driver
+x0 a ab vdd vss inv4
+xgp gate ab vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ fast edge on the 216 um2 of stack gates, adds 0.03 ns
+xgn gate ab vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* discharge stack, 3/72 um in six segments
+xsink1 ramp gate k1 vss sg13_lv_nmos w=3u l=12u ng=1 $ gate at VDD, gm/Id 1.3 /V at tt (15 /V in a 1/4 um mirror at 0.5 uA), so 216 um2 add 0.13 ns
+xsink2 k1 gate k2 vss sg13_lv_nmos w=3u l=12u ng=1 $ six segments, whose width errors average
+xsink3 k2 gate k3 vss sg13_lv_nmos w=3u l=12u ng=1
+xsink4 k3 gate k4 vss sg13_lv_nmos w=3u l=12u ng=1
+xsink5 k4 gate k5 vss sg13_lv_nmos w=3u l=12u ng=1
+xsink6 k5 gate vss vss sg13_lv_nmos w=3u l=12u ng=1
+xcap ramp vss cap_cmim w=8u l=8u $ sets D to 211 ns at tt with the stack channel and the trip gates, adds 0.02 ns
+
+* trip inverter and buffers
+xtp1 sn ramp vdd vdd sg13_lv_pmos w=12u l=2u ng=4 $ 72 um2 with xtn1, threshold mismatch over the ramp's 2.8 V/us adds 0.15 ns
+xtn1 sn ramp vss vss sg13_lv_nmos w=12u l=4u ng=4
+xbp sb sn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ long channel, since sn slews slowly through this threshold, adds 0.03 ns
+xbn sb sn vss vss sg13_lv_nmos w=1u l=1u ng=1
 x3 sb s vdd vss inv4
+
+* wire loads
 xcw1 ramp vss cparasitic c=3f
 xcw2 sn vss cparasitic c=5f
 .ends sdelay
@@ -115,9 +137,10 @@ xck2 clkgb clkg vdd vss inv
 xph clkg c1 c2 vdd vss phgen
 
 * sample delays
-xdiode ib_dly ib_dly vss vss sg13_lv_nmos w=2u l=4u ng=1 $ 1 uA bias diode shared by both delay cells
-xd1 a1i s1 ib_dly vdd vss sdelay
-xd2 a2i s2 ib_dly vdd vss sdelay
+* The delay cells draw no bias current, so ib_dly is left open here. The port
+* stays so that the channel and the testbenches keep their connections.
+xd1 a1i s1 vdd vss sdelay
+xd2 a2i s2 vdd vss sdelay
 xai1 a1 a1b vdd vss inv
 xai2 a1b a1i vdd vss inv
 xai3 a2 a2b vdd vss inv

@@ -132,6 +132,69 @@ Offset after calibration up to 0.36 mV at the fast corner
    mid-scale carry, where the step is widest. That step error is not mended, and the 0.35 mV
    aim is not met by 1 of these 30 samples.
 
+Sample delays mismatched by 7.5 ns sigma
+   The difference D2 - D1 of the two sample delays adds to the integration time, so it is a gain
+   error of (D2 - D1)/T_INT. With the cells as they were, 30 samples gave a sigma of 7.45 ns,
+   from -13.2 to +15.0 ns, which is 1.9 % at 0.4 us (delay bench, 30 samples at tt,
+   schematic). The 1/4 um sink ran at 0.5 uA in weak inversion, where its gm/Id is 15 /V, and
+   only the trip inverter had been sized for matching. Without mismatch, D2 also came out
+   1.09 ns longer than D1 at T_INT = 0.4 us, against 0.08 ns shorter at 0.8 us. As the first
+   cell's ramp reached ground during the second delay, its sink left saturation and drew gate
+   charge from the shared bias line.
+
+   A mirrored sink large enough to match could not be used (copies of the delay bench,
+   schematic). A 1/24 um sink at 1 uA, still behind its series switch, made D2 16.5 ns longer
+   than D1 at tt by the same gate charge. With the
+   sinks steered into VDD between conversions, so that they stayed in saturation, a 2/48 um
+   stack still left 1.33 ns sigma, and its gates loaded the bias line so heavily that D1 read
+   531 ns instead of 338 ns at the slow corner when a1 rose 3 us after the start of a 1 us
+   supply ramp. The settle bench and the model's PGA block take their first samples that early.
+
+   The ramp is now discharged by a 3/72 um stack of six segments whose gate is driven to VDD
+   (gm/Id 1.3 /V at tt). The cell no longer uses the bias, so ib_dly is left open in the PGA. The
+   trip inverter has 72 um2 of gate, the stage behind it is 1 um long, and a driver of its own
+   switches the stack gates. The delay bench, 30 samples at tt on the schematic, gives a sigma
+   of 0.259 ns, from -0.58 to +0.40 ns, which is 0.065 % at 0.4 us. The shares in the table come
+   from a copy of the bench whose cells keep mismatch in one part only, 30 samples at tt each.
+   The inverters from gates.spice keep their mismatch in every run and give 0.030 ns alone,
+   which is taken out in quadrature.
+
+   ==================================== ====================
+   Part                                 sigma(D2 - D1) (ns)
+   ==================================== ====================
+   trip inverter                        0.15
+   discharge stack                      0.13
+   stack gate driver                    0.03
+   stage behind the trip inverter       0.03
+   MIM capacitor                        0.02
+   ==================================== ====================
+
+   D now follows the stack's drive instead of the bias current, so it hardly moves between the
+   slow and typical corners and is longest at the fast corner. Without mismatch (delay bench,
+   schematic) the cells give the figures below, and D2 - D1 stays within 0.05 ns for T_INT of
+   0.2, 0.25, 0.4 and 1 us at tt.
+
+   ============== ========== ============== ================== =====================
+   Corner         D (ns)     D2 - D1 (ns)   s falls after a    Charge per conversion
+   ============== ========== ============== ================== =====================
+   tt             210.9      -0.04          2.1 ns             15.1 pC
+   slow           205.6      0.01           2.8 ns             9.6 pC
+   fast           254.9      -0.01          1.8 ns             27.7 pC
+   ss_cold_high   170.2      0.04           2.0 ns             14.5 pC
+   ff_hot_low     302.9      -0.04          2.3 ns             18.6 pC
+   ============== ========== ============== ================== =====================
+
+   The charge is drawn from VDD by both cells with their input gates and loads, from 10 ns
+   before a1 rises to 150 ns after both inputs fall. Between conversions the same circuit draws
+   45 nA at tt and 0.54 uA at the fast corner, which is leakage, and the bias cell's ib_dly
+   output is no longer loaded.
+
+   With ota_core extracted and the rest schematic, the settle bench still gives 730.5 ns at the
+   slow corner, and the model bench reads D_SAMPLE 211.1 ns and model_agree 0.065 % of span at
+   tt. The convert bench at tt (no mismatch) reads channel 0 (20 kOhm, 0.4 us) 5.53 % low,
+   against 5.26 % for the old cells in the same kind of run, since their 1.09 ns of extra
+   integration time had made up 0.27 % of its error.
+
 Logic
 -----
 
