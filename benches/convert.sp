@@ -4,7 +4,7 @@ arrayramp whole channel: power-up, calibration and four conversions
 .param vdd=1.2
 
 .param trstn=12u tcal1=20u tcal2=40u
-.param t1=62u tint1=0.4u
+.param t1=62u tint1=0.35u
 .param t2=67.4u tint2=0.5u
 .param t3=72.9u tint3=1.75u
 .param t4=79.65u tint4=4u

@@ -18,7 +18,7 @@ xmr out rston force vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 0.83 kOhm at ss, 1.08 V
 
 * hold switch
 xhold hold park holdoff vq vss nor2
-xmh force holdoff fb vq sg13_lv_pmos w=6u l=0.2u ng=2 $ drives only the op-amp gate, 5 kOhm at ss, 1.08 V, 0 C
+xmh force holdoff fb vq sg13_lv_pmos w=16u l=0.2u ng=4 $ 1.9 kOhm at ss, 1.08 V, 0 C, in the hold loop with the op-amp input; off through integration
 
 * wire loads
 xcw1 out vss cparasitic c=40f
