@@ -220,10 +220,12 @@ def lu_b(layout, cell):
 
 
 def wide_space(layout, cell, layer, width, run, space):
-    # As in the kit's deck, every metal edge is measured against the wide
-    # part, so two arms of one polygon (a notch) are no case. Shielding is
-    # off because with it two wide lines facing each other are never found,
-    # each line's own wide part shielding its metal edge.
+    # Every metal edge is measured against the wide part, as in the kit's
+    # deck, but with shielding off, so that two wide lines facing each other
+    # and the two arms of one polygon (a notch) are both found. The kit's deck
+    # shields each metal edge with its own wide part and reports neither case
+    # under Mn.e. It flags a notch only under Mn.b, below 0.21 um on Metal2.
+
     # open the metal by half the width
     dbu = layout.dbu
     metal = shapes(layout, cell, layer)

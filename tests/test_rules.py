@@ -182,6 +182,34 @@ def test_metal2_wide_against_wide(measure, space, passes):
     assert (code == 0) == passes
 
 
+def u_shape(layer, gap, width=0.5, length=3.0):
+    """Two arms of one polygon, joined by a 0.5 um base under them."""
+    right = width + gap
+    return [
+        (layer, (0.0, 0.0, right + width, 0.5)),
+        (layer, (0.0, 0.5, width, 0.5 + length)),
+        (layer, (right, 0.5, right + width, 0.5 + length)),
+    ]
+
+
+@pytest.mark.parametrize("gap, passes", [(0.2, False), (0.23, False), (0.24, True), (0.3, True)])
+def test_metal2_notch(measure, gap, passes):
+    print(f"M2.e: U with 0.5 um arms {gap} um apart over 3 um")
+    code, figures = measure(u_shape(METAL2, gap))
+    assert figures["wide_space_metal2_um"] == pytest.approx(gap, abs=0.0005)
+    assert (code == 0) == passes
+
+
+def test_metal2_notch_needs_run_and_width(measure):
+    print("M2.e: a notch over 0.9 um, or between 0.3 um arms, is no case")
+    code, figures = measure(u_shape(METAL2, 0.2, length=0.9))
+    assert figures["wide_space_metal2_um"] is None
+    assert code == 0
+    code, figures = measure(u_shape(METAL2, 0.2, width=0.3))
+    assert figures["wide_space_metal2_um"] is None
+    assert code == 0
+
+
 def test_width_limit_depends_on_layer(measure):
     print("M1.e and M2.e: a 0.35 um line is wide on Metal1 only")
     code, figures = measure(lines(METAL1, 0.35, 0.23, 5.0) + lines(METAL2, 0.35, 0.23, 5.0))
