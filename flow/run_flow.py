@@ -21,6 +21,9 @@ LIBERTY = {
 }
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
+# headings of report_check_types -violators, and the figure of each
+RULES = {"max slew": "slew", "max capacitance": "cap", "max fanout": "fanout"}
+
 
 class FlowError(Exception):
     pass
@@ -55,6 +58,23 @@ def drc_violations(report, log):
     return listed
 
 
+def rule_violators(text):
+    """Count the violators under each heading of the design rules section."""
+    counts = dict.fromkeys(RULES.values(), 0)
+    kind = None
+    for line in text.splitlines():
+        heading = line.strip()
+        if heading.startswith(("max ", "min ")):
+            if heading not in RULES:
+                raise FlowError(f"design rules section has an unknown check '{heading}'")
+            kind = RULES[heading]
+        elif "(VIOLATED)" in line:
+            if kind is None:
+                raise FlowError(f"violator before any check heading: '{heading}'")
+            counts[kind] += 1
+    return counts
+
+
 def corner_figures(text):
     """Read one corner's timing report into setup and hold slack and the
     number of slew, capacitance and fanout violators."""
@@ -78,7 +98,7 @@ def corner_figures(text):
             raise FlowError(f"timing report has {len(found)} worst {check} slacks, not one")
         figures[check] = number(found[0], f"worst {check} slack")
 
-    figures["rules"] = len(re.findall(r"\(VIOLATED\)", section(text, "design rules")))
+    figures.update(rule_violators(section(text, "design rules")))
     return figures
 
 
@@ -87,6 +107,13 @@ def worst(corners):
         raise FlowError("no corner was timed")
     return (min(figures["setup"] for figures in corners.values()),
             min(figures["hold"] for figures in corners.values()))
+
+
+def most_violators(corners):
+    """The larger count of each design rule's violators over the corners."""
+    if not corners:
+        raise FlowError("no corner was timed")
+    return {kind: max(figures[kind] for figures in corners.values()) for kind in RULES.values()}
 
 
 def block_size(text):
@@ -188,10 +215,13 @@ def main():
     print(f"drc_violations = {violations}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
+    for kind, count in most_violators(corners).items():
+        print(f"{kind}_violations = {count}")
     for corner, figures in corners.items():
         print(f"dbg_setup_slack_{corner}_ns = {figures['setup']:.3f}")
         print(f"dbg_hold_slack_{corner}_ns = {figures['hold']:.3f}")
-        print(f"dbg_rule_violators_{corner} = {figures['rules']}")
+        for kind in RULES.values():
+            print(f"dbg_{kind}_violations_{corner} = {figures[kind]}")
     print(f"dbg_cells = {cells}")
     print(f"dbg_area_um2 = {area:.0f}")
     print(f"dbg_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -59,6 +59,37 @@ Design area 3086 um^2 44% utilization.
 """
 
 
+# Violators of report_check_types as OpenSTA prints them, cut from a run of
+# corner_timing.tcl on the routed block with the limits tightened to 0.27 ns,
+# 0.045 pF and a fanout of 7
+RULES = """max slew
+
+Pin                                    Limit    Slew   Slack
+------------------------------------------------------------
+cal_done$_DFF_PN0_/RESET_B              0.27    0.29   -0.02 (VIOLATED)
+cal$_DFF_PN1_/RESET_B                   0.27    0.29   -0.02 (VIOLATED)
+place50/X                               0.27    0.29   -0.02 (VIOLATED)
+
+max fanout
+
+Pin                                   Limit Fanout  Slack
+---------------------------------------------------------
+clkbuf_0_clk/X                            7      8        (VIOLATED)
+place48/X                                 7      8        (VIOLATED)
+place50/X                                 7      8        (VIOLATED)
+place51/X                                 7      8        (VIOLATED)
+
+max capacitance
+
+Pin                                    Limit     Cap   Slack
+------------------------------------------------------------
+clkbuf_0_clk/X                          0.05    0.05   -0.00 (VIOLATED)
+
+place50/X                               0.05    0.05   -0.00 (VIOLATED)
+
+"""
+
+
 def corner(setup="47.650", hold="0.373", unannotated="0", warnings="", rules=""):
     return CORNER.format(setup=setup, hold=hold, unannotated=unannotated, warnings=warnings, rules=rules)
 
@@ -82,14 +113,43 @@ def test_drc_log_without_count_fails():
 def test_corner_figures():
     print("reading one corner's timing report")
     figures = run_flow.corner_figures(corner(setup="47.650", hold="-0.012"))
-    assert figures == {"setup": 47.65, "hold": -0.012, "rules": 0}
+    assert figures == {"setup": 47.65, "hold": -0.012, "slew": 0, "cap": 0, "fanout": 0}
 
 
-def test_rule_violators_counted():
-    rules = ("max slew\n\nPin                  Limit    Slew   Slack\n"
-             "_101_/A              2.507   2.611  -0.104 (VIOLATED)\n"
-             "_102_/A              2.507   2.583  -0.076 (VIOLATED)\n")
-    assert run_flow.corner_figures(corner(rules=rules))["rules"] == 2
+def test_rule_violators_counted_by_kind():
+    print("3 slew, 4 fanout and 2 capacitance violators")
+    figures = run_flow.corner_figures(corner(rules=RULES))
+    assert (figures["slew"], figures["fanout"], figures["cap"]) == (3, 4, 2)
+
+
+def test_rule_violators_of_one_kind():
+    print("a section with only its capacitance violators")
+    rules = RULES[RULES.index("max capacitance"):]
+    assert run_flow.rule_violators(rules) == {"slew": 0, "cap": 2, "fanout": 0}
+
+
+@pytest.mark.parametrize("rules", [
+    RULES[RULES.index("cal_done"):],
+    RULES.replace("max fanout", "min fanout"),
+    RULES.replace("max slew", "max transition"),
+])
+def test_unattributed_violators_fail(rules):
+    print("a violator under no heading or an unknown heading fails")
+    with pytest.raises(run_flow.FlowError):
+        run_flow.corner_figures(corner(rules=rules))
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_most_violators_of_either_corner(order):
+    reports = {
+        "slow": run_flow.corner_figures(corner(rules=RULES)),
+        "fast": run_flow.corner_figures(corner(rules=RULES[RULES.index("max fanout"):].replace(
+            "place51/X                                 7      8        (VIOLATED)\n", ""))),
+    }
+    counts = run_flow.most_violators({name: reports[name] for name in order})
+    assert counts == {"slew": 3, "cap": 2, "fanout": 4}
+    with pytest.raises(run_flow.FlowError):
+        run_flow.most_violators({})
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
