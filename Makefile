@@ -7,7 +7,7 @@ VVP := $(BUILD)/rtl/arrayramp_ctrl.vvp
 # every sign-off configuration, by name, so that a missing one stops the run
 CONFIGS := signoff/arrayramp.toml signoff/ota_core.toml
 
-.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings calibration supply hold
+.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings calibration supply hold model-params
 
 all: rtl
 
@@ -94,6 +94,14 @@ crossings: deps rtl extracted
 	mkdir -p records
 	signoff sim sweeps/crossings.toml startup integ comparator trim settle loop cal delay --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
 	$(PYTHON) scripts/record.py --title "block benches at the crossings (make crossings)" $(BUILD)/crossings.txt > records/crossings.txt
+
+# model parameters of each corner for the logic testbenches, from the model
+# bench's block runs, into model/params and records/model_params.txt
+model-params: deps extracted
+	mkdir -p records
+	signoff sim signoff/arrayramp.toml model --corner tt,slow,fast -j 2 --out $(BUILD)/model-params | tee $(BUILD)/model-params.txt
+	$(PYTHON) model/write_params.py --run $(BUILD)/model-params --out model/params tt slow fast
+	$(PYTHON) scripts/record.py --title "model bench at every corner (make model-params)" $(BUILD)/model-params.txt > records/model_params.txt
 
 # calibration of the logic around the channel model over 1000 fixed-seed offsets
 calibration:

@@ -33,10 +33,10 @@ module arrayramp_model #(
     parameter real TRIM_HALF = 0.125e-3,
 
     // open-loop gain reached at the decision, comparator offset at the OTA output
-    parameter real A_OPEN  = 300.0,
+    parameter real A_OPEN  = 700.0,
     parameter real VOS_CMP = 0.0,
 
-    // differential output swing
+    // largest held output within 1 % of its linear value
     parameter real VOUT_MAX = 0.9
 ) (
     input  logic       int_rst,

@@ -39,7 +39,10 @@ module conversion_tb;
       .GAIN7(P_GAIN7),
       .VOS_OTA(P_VOS_OTA),
       .TRIM_STEP(P_TRIM_STEP),
-      .TRIM_HALF(P_TRIM_HALF)
+      .TRIM_HALF(P_TRIM_HALF),
+      .A_OPEN(P_A_OPEN),
+      .VOS_CMP(P_VOS_CMP),
+      .VOUT_MAX(P_VOUT_MAX)
   ) dut (.*);
 
   string  plan_file;

@@ -43,6 +43,10 @@ TRIM_CODE = 32
 VCM_INT = 0.6
 V_SENSE = 0.5
 
+# output levels of the PGA block at code 7, and the band that sets VOUT_MAX
+LEVELS = 3
+SWING_BAND = 0.01
+
 
 class BenchError(Exception):
     """A simulation failed or left a figure out."""
@@ -155,8 +159,33 @@ def deck_params(deck, names):
     return {name: spice_number(found[name]) for name in names}
 
 
-def model_parameters(integ, trim, pga):
-    """The model's parameters from the three block runs."""
+def output_swing(pga, gain, vos_ota):
+    """Largest held output within SWING_BAND of its linear value at code 7.
+
+    The code-7 conversion, which sets GAIN7, lies on the line, and each level
+    above it is compared with G dv + (1 + G) Vos. The figure is interpolated
+    between the last level inside the band and the first outside it.
+    """
+    points = [(pga["step_7"], pga["vout_7"])]
+    points += [(pga[f"level_step_{level}"], pga[f"level_{level}"]) for level in range(LEVELS)]
+    previous = None
+    for step, held in points:
+        linear = gain * step + (1 + gain) * vos_ota
+        if previous is not None and linear <= previous[0]:
+            raise BenchError(f"the PGA levels do not rise: {linear:g} V after {previous[0]:g} V")
+        error = abs(held / linear - 1)
+        if error > SWING_BAND:
+            if previous is None:
+                raise BenchError(f"the code-7 conversion is {100 * error:.2f} % off its own line")
+            share = (SWING_BAND - previous[2]) / (error - previous[2])
+            return previous[1] + share * (held - previous[1])
+        previous = (linear, held, error)
+    raise BenchError(f"every PGA level stayed within {100 * SWING_BAND:g} % up to {previous[1]:.3f} V, "
+                     "so VOUT_MAX lies above the levels of pga_block.sp")
+
+
+def model_parameters(integ, trim, pga, comparator):
+    """The model's parameters from the four block runs."""
     vos_ota = trim["vos_32_mv"] * 1e-3
     params = {
         "VCM_INT": VCM_INT,
@@ -179,7 +208,14 @@ def model_parameters(integ, trim, pga):
             raise BenchError(f"the PGA run stepped code {code} by {step:g} V")
         params[f"GAIN{code}"] = (pga[f"vout_{code}"] - vos_ota) / (step + vos_ota)
 
-    for name in ("C_INT", "GBW_INT", "GBW_AMP", "D_SAMPLE", "TRIM_STEP", "TRIM_HALF"):
+    # open loop, comparator and output swing
+    if pga["open_step"] <= 0:
+        raise BenchError(f"the PGA run stepped the open loop by {pga['open_step']:g} V")
+    params["A_OPEN"] = (pga["open_stepped"] - pga["open_ref"]) / pga["open_step"]
+    params["VOS_CMP"] = comparator["vos_cmp"]
+    params["VOUT_MAX"] = output_swing(pga, params["GAIN7"], vos_ota)
+
+    for name in ("C_INT", "GBW_INT", "GBW_AMP", "D_SAMPLE", "TRIM_STEP", "TRIM_HALF", "A_OPEN", "VOUT_MAX"):
         if params[name] <= 0:
             raise BenchError(f"{name} is {params[name]:g}, not positive")
     return params
@@ -202,6 +238,9 @@ def parameter_figures(params, delays):
     }
     for code in range(8):
         figures[f"param_gain{code}"] = params[f"GAIN{code}"]
+    figures["param_a_open"] = params["A_OPEN"]
+    figures["param_vos_cmp_mv"] = params["VOS_CMP"] * 1e3
+    figures["param_vout_max_v"] = params["VOUT_MAX"]
     return figures
 
 
@@ -291,7 +330,7 @@ def main(arguments=None):
         # write the decks of this corner
         blocks = write_blocks(netlist, folder)
         decks = {name: write_deck(MODEL / f"{name}.sp", folder, header, netlist, blocks)
-                 for name in ("channel", "integ_block", "trim_block", "pga_block")}
+                 for name in ("channel", "integ_block", "trim_block", "comparator_block", "pga_block")}
         timing = deck_params(MODEL / "channel.sp", ["tstart", "tint", "treset", "thold", "tsel"])
         if abs(timing["tint"] - T_INT) > 1e-12:
             raise BenchError(f"channel.sp integrates for {timing['tint']:g} s, not {T_INT:g} s")
@@ -299,18 +338,21 @@ def main(arguments=None):
             "channel": [f"vout{k}" for k in range(1, len(SENSORS) + 1)],
             "integ_block": ["vos_int", "i_leak", "gbw_int", "gbw_amp", "c_int"],
             "trim_block": ["vos_32_mv", "vos_31_mv", "vos_0_mv", "vos_63_mv", "vos_half_mv"],
-            "pga_block": ["d_sample1", "d_sample2"] + [f"vout_{k}" for k in range(8)]
-                         + [f"step_{k}" for k in range(8)],
+            "comparator_block": ["vos_cmp"],
+            "pga_block": ["d_sample1", "d_sample2", "open_ref", "open_stepped", "open_step"]
+                         + [f"vout_{k}" for k in range(8)] + [f"step_{k}" for k in range(8)]
+                         + [f"level_{k}" for k in range(LEVELS)] + [f"level_step_{k}" for k in range(LEVELS)],
         }
 
         # One simulation at a time, since signoff runs the corners side by side.
         # The block runs go first, so that a broken block fails in seconds.
         results = {}
-        for name in ("integ_block", "trim_block", "pga_block", "channel"):
+        for name in ("integ_block", "trim_block", "comparator_block", "pga_block", "channel"):
             results[name] = run_spice(decks[name], wanted[name])
 
         # derive the model's parameters from the block runs
-        params = model_parameters(results["integ_block"], results["trim_block"], results["pga_block"])
+        params = model_parameters(results["integ_block"], results["trim_block"], results["pga_block"],
+                                  results["comparator_block"])
         delays = (results["pga_block"]["d_sample1"], results["pga_block"]["d_sample2"])
         trim = results["trim_block"]
         figures = parameter_figures(params, delays)

@@ -18,8 +18,12 @@ bc2 c2s 0 v=(time < 3.5u) ? v(p2) : {vdd}
 rc1 c1s c1 1k
 rc2 c2s c2 1k
 
-* trim codes in five windows of one run: 32, 31, 0, 63, then 32 with the half-step unit
-.param tw1=4.5u tw2=5.5u tw3=6.5u tw4=7.5u tend=8.5u
+* Trim codes in five windows of one run: 32, 31, 0, 63, then 32 with the
+* half-step unit. The first window ends 3 us after the CMFB clock stops. At
+* the slow corner the offset at code 32 settles only about 2.5 us after the
+* stop, and a window that ended at 4.5 us read TRIM_HALF as 0.013 mV, not
+* 0.108 mV.
+.param tw1=6.5u tw2=7.5u tw3=8.5u tw4=9.5u tend=10.5u
 vt5 t5s 0 pwl(0 {vdd} {tw1} {vdd} {tw1+2n} 0 {tw3} 0 {tw3+2n} {vdd})
 vtl tls 0 pwl(0 0 {tw1} 0 {tw1+2n} {vdd} {tw2} {vdd} {tw2+2n} 0 {tw3} 0 {tw3+2n} {vdd} {tw4} {vdd} {tw4+2n} 0)
 vhalf halfs 0 pwl(0 0 {tw4} 0 {tw4+2n} {vdd})
@@ -53,11 +57,11 @@ set num_threads=1
 run
 
 * offset in each window after 0.5 us of settling, in mV
-meas tran dn32 avg v(dn) from=4u to=4.5u
-meas tran dn31 avg v(dn) from=5u to=5.5u
-meas tran dn0 avg v(dn) from=6u to=6.5u
-meas tran dn63 avg v(dn) from=7u to=7.5u
-meas tran dnhalf avg v(dn) from=8u to=8.5u
+meas tran dn32 avg v(dn) from=6u to=6.5u
+meas tran dn31 avg v(dn) from=7u to=7.5u
+meas tran dn0 avg v(dn) from=8u to=8.5u
+meas tran dn63 avg v(dn) from=9u to=9.5u
+meas tran dnhalf avg v(dn) from=10u to=10.5u
 let vos_32_mv = -dn32 * 1000
 let vos_31_mv = -dn31 * 1000
 let vos_0_mv = -dn0 * 1000
