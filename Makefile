@@ -103,10 +103,11 @@ model-params: deps extracted
 	$(PYTHON) model/write_params.py --run $(BUILD)/model-params --out model/params tt slow fast
 	$(PYTHON) scripts/record.py --title "model bench at every corner (make model-params)" $(BUILD)/model-params.txt > records/model_params.txt
 
-# calibration of the logic around the channel model over 1000 fixed-seed offsets
+# calibration of the logic around the channel model over 1000 fixed-seed
+# offsets with each corner's parameters, one record a corner
 calibration:
 	mkdir -p records
-	$(PYTHON) scripts/logic_calibration.py --build $(BUILD)/calibration --record records/calibration.txt
+	$(PYTHON) scripts/logic_calibration.py --build $(BUILD)/calibration --records records
 
 # linearity of the channel model over 20 k to 800 k at every gain, with the
 # parameters that the model bench measures at tt

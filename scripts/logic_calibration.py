@@ -6,7 +6,7 @@ import pathlib
 import statistics
 import sys
 
-from logic_reset import ROOT, LogicError, run_icarus
+from logic_reset import PARAMS, ROOT, LogicError, run_icarus
 
 RUNS = 1000
 NORMAL_RUNS = 800
@@ -37,7 +37,12 @@ def read_runs(path):
 
 
 def summary(constants, runs):
-    """Lines of the record."""
+    """Lines of the record, and the number of misses.
+
+    A residual inside the trim range may reach half a step plus the skew of
+    the half unit from half a step and the comparator's offset, both at the
+    OTA input, since the search rounds at the half unit.
+    """
     step = constants["step_V"]
     half = constants["half_V"]
     comparator = constants["comparator_V"]
@@ -81,6 +86,9 @@ def summary(constants, runs):
         "The residual is the model's OTA input offset at the final code with the half unit off. Inside the"
         f" trim range, from {(comparator + half - 32 * step) * 1e3:+.3f} to {(comparator + half + 32 * step) * 1e3:+.3f}"
         " mV, the search can round to the nearest code.",
+        "The search rounds where the half unit puts the boundary, so a residual inside the range may reach"
+        f" {limit * 1e3:.4f} mV: half a step, {abs(half - 0.5 * step) * 1e3:.4f} mV by which the half unit"
+        f" differs from half a step, and {abs(comparator) * 1e3:.4f} mV of comparator offset.",
         "",
         "| Offsets | Runs | Worst residual (mV) | Above half a step | At an end code |",
         "|---|---|---|---|---|",
@@ -96,48 +104,71 @@ def summary(constants, runs):
     return lines, len(misses)
 
 
+def calibrate(sources, build, params, record):
+    """Calibrate over every offset with one corner's parameters and write its record."""
+    corner = pathlib.Path(params).stem
+    folder = pathlib.Path(build) / corner
+    data = folder / "calibration_runs.txt"
+
+    # simulate into a fresh data file
+    folder.mkdir(parents=True, exist_ok=True)
+    data.unlink(missing_ok=True)
+    print(f"corner {corner}: model parameters from {params}", flush=True)
+    count = run_icarus(sources, folder / "calibration_tb.vvp", "calibrations", plusargs=[f"+record={data}"],
+                       params=params)
+    if count != RUNS:
+        raise LogicError(f"the testbench ran {count} calibrations, not {RUNS}")
+    if not data.is_file():
+        raise LogicError(f"the testbench wrote no {data}")
+    constants, runs = read_runs(data)
+
+    # write the record
+    lines, misses = summary(constants, runs)
+    record = pathlib.Path(record)
+    record.parent.mkdir(parents=True, exist_ok=True)
+    header = [
+        f"# Calibration of arrayramp_ctrl around the channel model over 1000 offsets, {corner} corner"
+        " (make calibration)",
+        "# Written by scripts/logic_calibration.py from an Icarus run of tests/logic/calibration_tb.sv"
+        f" with the model parameters of {pathlib.Path(params).name}; do not edit by hand.",
+        "",
+    ]
+    record.write_text("\n".join(header + lines) + "\n")
+    print("\n".join(lines))
+    print(f"corner {corner}: {misses} misses, wrote {record}", flush=True)
+    return misses
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default=ROOT / "rtl" / "arrayramp_ctrl.sv")
     parser.add_argument("--model", default=ROOT / "model" / "arrayramp_model.sv")
     parser.add_argument("--bench", default=ROOT / "tests" / "logic" / "calibration_tb.sv")
+    parser.add_argument("--params", nargs="+", default=PARAMS, help="model parameter files, one a corner")
     parser.add_argument("--build", default=ROOT / "build" / "calibration")
-    parser.add_argument("--record", default=ROOT / "records" / "calibration.txt")
+    parser.add_argument("--records", default=ROOT / "records", help="folder of the records, one a corner")
     options = parser.parse_args(arguments)
 
-    # simulate into a fresh data file
-    build = pathlib.Path(options.build)
-    data = build / "calibration_runs.txt"
-    build.mkdir(parents=True, exist_ok=True)
-    data.unlink(missing_ok=True)
-    try:
-        count = run_icarus([options.rtl, options.model, options.bench], build / "calibration_tb.vvp",
-                           "calibrations", plusargs=[f"+record={data}"])
-        if count != RUNS:
-            raise LogicError(f"the testbench ran {count} calibrations, not {RUNS}")
-        if not data.is_file():
-            raise LogicError(f"the testbench wrote no {data}")
-        constants, runs = read_runs(data)
-    except LogicError as error:
-        print(f"error: {error}", file=sys.stderr)
+    # one record a corner
+    sources = [options.rtl, options.model, options.bench]
+    corners = [pathlib.Path(params).stem for params in options.params]
+    if len(set(corners)) != len(corners):
+        print(f"error: two parameter files for one corner in {' '.join(corners)}", file=sys.stderr)
         return 1
+    status = 0
+    for params, corner in zip(options.params, corners):
+        record = pathlib.Path(options.records) / f"calibration_{corner}.txt"
+        try:
+            misses = calibrate(sources, options.build, params, record)
+        except LogicError as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 1
+            continue
 
-    # write the record
-    lines, misses = summary(constants, runs)
-    record = pathlib.Path(options.record)
-    record.parent.mkdir(parents=True, exist_ok=True)
-    header = [
-        "# Calibration of arrayramp_ctrl around the channel model over 1000 offsets (make calibration)",
-        "# Written by scripts/logic_calibration.py from an Icarus run of tests/logic/calibration_tb.sv;"
-        " do not edit by hand.",
-        "",
-    ]
-    record.write_text("\n".join(header + lines) + "\n")
-    print("\n".join(lines))
-    print(f"wrote {record}")
-
-    # The record is kept either way, but a miss fails the target.
-    return 1 if misses else 0
+        # The record is kept either way, but a miss fails the target.
+        if misses:
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -10,6 +10,10 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
+# model parameters of each corner, written by make model-params
+CORNERS = ("tt", "slow", "fast")
+PARAMS = [ROOT / "model" / "params" / f"{corner}.svh" for corner in CORNERS]
+
 # option that names the bench file, its default file in tests/logic, the figure
 # that it prints, and whether it runs around the channel model
 Bench = collections.namedtuple("Bench", "option file figure model")
@@ -19,11 +23,20 @@ class LogicError(Exception):
     pass
 
 
-def run_icarus(sources, image, figure, plusargs=()):
-    """Compile and run a testbench, and return the count that it printed as `figure = N`."""
+def run_icarus(sources, image, figure, plusargs=(), params=None):
+    """Compile and run a testbench, and return the count that it printed as `figure = N`.
+
+    params names the model parameter file that the channel harness includes.
+    """
     missing = [str(source) for source in sources if not pathlib.Path(source).is_file()]
     if missing:
         raise LogicError(f"missing source: {', '.join(missing)}")
+    defines = []
+    if params is not None:
+        params = pathlib.Path(params).resolve()
+        if not params.is_file():
+            raise LogicError(f"missing model parameters: {params}")
+        defines = [f'-DMODEL_PARAMS="{params}"']
 
     # compile
     image = pathlib.Path(image)
@@ -31,7 +44,7 @@ def run_icarus(sources, image, figure, plusargs=()):
     print(f"compiling {' '.join(pathlib.Path(source).name for source in sources)}", flush=True)
     # The bench, given last, finds its includes in its own folder.
     include = f"-I{pathlib.Path(sources[-1]).resolve().parent}"
-    done = subprocess.run(["iverilog", "-g2012", include, "-o", str(image), *map(str, sources)],
+    done = subprocess.run(["iverilog", "-g2012", include, *defines, "-o", str(image), *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise LogicError(f"iverilog failed:\n{done.stderr.strip()}")
@@ -57,12 +70,34 @@ def run_icarus(sources, image, figure, plusargs=()):
     return int(found[0])
 
 
+def run_corners(sources, build, figure, params):
+    """Run a bench around the model once with each corner's parameters.
+
+    Returns the count of each corner, keyed by the file's name without .svh.
+    """
+    counts = {}
+    for path in map(pathlib.Path, params):
+        corner = path.stem
+        if corner in counts:
+            raise LogicError(f"two parameter files for the corner {corner}")
+        print(f"corner {corner}: model parameters from {path}", flush=True)
+        image = pathlib.Path(build) / corner / pathlib.Path(sources[-1]).with_suffix(".vvp").name
+        counts[corner] = run_icarus(sources, image, figure, params=path)
+        print(f"corner {corner}: {counts[corner]} {figure}", flush=True)
+    return counts
+
+
 def command(description, benches, arguments=None):
-    """Command line shared by the Icarus tests: compile the RTL with each bench and print its figure."""
+    """Command line shared by the Icarus tests: compile the RTL with each bench and print its figure.
+
+    A bench around the channel model runs once with each corner's parameters,
+    and its figure is the sum over the corners.
+    """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--rtl", default=ROOT / "rtl" / "arrayramp_ctrl.sv")
     if any(bench.model for bench in benches):
         parser.add_argument("--model", default=ROOT / "model" / "arrayramp_model.sv")
+        parser.add_argument("--params", nargs="+", default=PARAMS, help="model parameter files, one a corner")
     for bench in benches:
         parser.add_argument(f"--{bench.option}", default=ROOT / "tests" / "logic" / bench.file)
     parser.add_argument("--build", default=ROOT / "build" / "logic")
@@ -73,15 +108,21 @@ def command(description, benches, arguments=None):
     status = 0
     for bench in benches:
         path = pathlib.Path(getattr(options, bench.option.replace("-", "_")))
-        sources = [options.rtl, options.model, path] if bench.model else [options.rtl, path]
-        image = pathlib.Path(options.build) / path.with_suffix(".vvp").name
         try:
-            value = run_icarus(sources, image, bench.figure)
+            if bench.model:
+                counts = run_corners([options.rtl, options.model, path], options.build, bench.figure,
+                                     options.params)
+            else:
+                counts = {None: run_icarus([options.rtl, path], pathlib.Path(options.build)
+                                           / path.with_suffix(".vvp").name, bench.figure)}
         except LogicError as error:
             print(f"error: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"{bench.figure} = {value}", flush=True)
+        print(f"{bench.figure} = {sum(counts.values())}", flush=True)
+        for corner, count in counts.items():
+            if corner is not None:
+                print(f"dbg_{bench.figure}_{corner} = {count}", flush=True)
     return status
 
 
