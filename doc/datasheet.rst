@@ -148,31 +148,36 @@ Channel model
 simulation. It connects to the logic's outputs as the analog blocks do, and gives the
 comparator's decision and the held output. It models the sensor current with the integrator's
 offset and ramp error, the integrator's loop lag, the two samples a delay D after their host
-edges, the PGA's gain at each code, the OTA's offset with the trim DAC's step and half step, and
-the comparator.
+edges, the PGA's gain at each code and its output swing, the OTA's offset with the trim DAC's step
+and half step, the OTA's open-loop gain during calibration, and the comparator with its offset.
 
-============ ============ ============ ============ ===========================================
+============ ============ ============ ============ ================================================
 Parameter    tt           slow         fast         Meaning
-============ ============ ============ ============ ===========================================
+============ ============ ============ ============ ================================================
 C_INT        10.00 pF     11.00 pF     9.01 pF      integrating capacitor at the cap corner
-VOS_INT      -54 uV       -51 uV       -72 uV       integrator op-amp offset
-GBW_INT      5.37 MHz     4.04 MHz     7.07 MHz     integrate loop crossover
+VOS_INT      -54 uV       -51 uV       -73 uV       integrator op-amp offset
+GBW_INT      5.48 MHz     4.13 MHz     7.25 MHz     integrate loop crossover
 GBW_AMP      13.6 MHz     9.8 MHz      18.7 MHz     integrator op-amp gain-bandwidth product
-I_LEAK       0.24 nA      -0.01 nA     5.70 nA      leakage out of the summing node
-D_SAMPLE     242 ns       341 ns       157 ns       sample delay after rst and intg fall
-GAIN0        2.9986       2.9988       2.9975       PGA gain at code 0 (code 7: 9.985, 9.986,
-                                                    9.975)
-VOS_OTA      0.120 mV     0.082 mV     0.153 mV     OTA offset at code 32, half unit off
-TRIM_STEP    0.249 mV     0.216 mV     0.315 mV     trim step at the OTA input
-TRIM_HALF    0.124 mV     0.086 mV     0.157 mV     half-step unit
-============ ============ ============ ============ ===========================================
+I_LEAK       -0.06 nA     -0.02 nA     0.25 nA      leakage out of the summing node
+D_SAMPLE     211 ns       206 ns       255 ns       sample delay after rst and intg fall
+GAIN0        2.9984       2.9980       2.9974       PGA gain at code 0 (code 7: 9.984, 9.980,
+                                                    9.977)
+VOS_OTA      0.121 mV     0.104 mV     0.153 mV     OTA offset at code 32, half unit off
+TRIM_STEP    0.249 mV     0.216 mV     0.314 mV     trim step at the OTA input
+TRIM_HALF    0.124 mV     0.108 mV     0.157 mV     half-step unit
+A_OPEN       686          566          848          OTA open-loop gain at the comparator's decision
+VOS_CMP      0.00 mV      0.05 mV      -0.05 mV     comparator offset, resolved to 0.1 mV
+VOUT_MAX     0.92 V       0.79 V       0.95 V       largest held output within 1 % of its line
+============ ============ ============ ============ ================================================
 
-The values are those that the ``model`` bench measured in short block runs at each corner (ota_core
-extracted, the other blocks schematic, no mismatch) in the CI run of the results below. The same
-bench converts the five linearity points on the transistors and through the model, and the two
-agree within 0.165 % of span at every corner against the specification's 1 %. Set the
-parameters of the corner that you simulate. The defaults in the file are round values near
-typical.
+The values are those of ``model/params/tt.svh``, ``slow.svh`` and ``fast.svh``, which
+``make model-params`` writes from the ``model`` bench's short block runs at each corner (ota_core
+extracted, the other blocks schematic, no mismatch, summarised in records/model_params.txt). In
+that run the same bench converts the five linearity points on the transistors and through the
+model, and the two agree within 0.271 % of span at every corner against the specification's 1 %.
+To simulate a corner, include its file and pass each ``P_`` value to the model's parameter of the
+same name, as ``tests/logic/channel_harness.svh`` does. The defaults in the model's file are round
+values near typical.
 
 .. image:: conductance_tt.png
    :alt: output against sensor conductance, transistors and model, typical
@@ -389,7 +394,12 @@ Runs too long for every landing are make targets, and their summaries are commit
      - the channel model over 20 kΩ to 800 kΩ at every gain, parameters from the model bench at
        typical
      - INL 0.90 % of span and gain error -5.7 % over the whole range, from R_LAG
+   * - ``make model-params``
+     - the ``model`` bench at tt, slow and fast, its parameters into ``model/params``
+     - model_agree 0.074, 0.271 and 0.029 % of span at tt, slow and fast
    * - ``make calibration``
-     - the logic around the channel model over 1000 offsets
-     - worst residual 0.125 mV inside the trim range, every offset beyond it at an end code,
-       cal_done 48.0 to 48.5 µs after the release of ``rst_n``
+     - the logic around the channel model over 1000 offsets with each corner's parameters, one
+       record a corner
+     - worst residual inside the trim range 0.124, 0.108 and 0.157 mV at tt, slow and fast,
+       each within half a step plus the half unit's distance from it, every offset beyond the
+       range at an end code, cal_done 48.0 to 48.5 µs after the release of ``rst_n``

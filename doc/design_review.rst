@@ -244,6 +244,29 @@ Model and logic
      - breaks the logic bench
      - The second sample follows the rise of a2, D later, and the output is held from there.
      - ``logic`` (channel testbench)
+   * - M3
+     - The channel and calibration testbenches built the model with the round defaults of its
+       file, so the logic never met a corner's trim step, half unit or open-loop gain. With the
+       slow corner's 0.216 mV step, 94 of the 1000 calibration offsets lie beyond the trim
+       range, not 71.
+     - leaves the corners out of logic_bench
+     - ``make model-params`` writes each corner's parameters into ``model/params``. The logic
+       bench runs the channel testbench with each of them and sums the failures, and
+       ``make calibration`` writes one record a corner.
+     - ``logic`` (channel testbench at tt, slow and fast), ``make calibration``
+   * - M4
+     - A_OPEN, VOS_CMP and VOUT_MAX were constants of the model that no block run measured.
+     - leaves the search and the clipping unchecked against the transistors
+     - The PGA block measures A_OPEN on two calibration steps and VOUT_MAX on three levels at
+       code 7, and a comparator block measures VOS_CMP.
+     - ``model``, every corner
+   * - M5
+     - The trim block read code 32 in a window that ended 1 us after its CMFB clock stopped,
+       while the offset at the slow corner was still settling, so TRIM_HALF read 0.013 mV
+       against a 0.216 mV step.
+     - corrupts the slow corner's parameters
+     - Every window of the trim block starts 2 us later, and TRIM_HALF reads 0.108 mV.
+     - ``model``, slow corner
    * - L1
      - A host that keeps rst low across cal_done and raises it within the next 500 ns. The logic
        began to look for rst low only at the first edge after cal_done, so it missed that rise

@@ -292,6 +292,20 @@ Kit LVS deck kept the dummies
    The dummies are now devices of the schematic too (xdm, xdn, xdp in ota, xdr in trim_dac), so
    both decks match and the simulation carries their junctions.
 
+Notch case of the wide-line space rule
+   ``scripts/rules.py`` said that, as in the kit's deck, two arms of one polygon were no case of
+   Mn.e, yet its separation check runs with shielding off and does find them. A U-shaped
+   Metal2 polygon with 0.5 um arms 0.2 um apart over 3 um reads 0.200 um and fails M2.e there.
+   The kit's KLayout deck (its ``metaln`` and ``metal1`` tables, run on small layouts drawn with
+   klayout.db) reports that U only under M2.b, the 0.21 um space or notch rule. Under M2.e it
+   reports neither U-shapes with arms 0.20 to 0.23 um apart (0.5 um arms, or one 0.5 um and one
+   0.25 um arm) nor two separate 0.5 um lines 0.23 um apart, and only a 0.5 um line against a
+   0.2 um one. Metal1 behaves the same under M1.e. The deck's shielding hides each metal edge
+   behind its own wide part. The script keeps reading a notch between wide arms as two lines,
+   which is stricter than the deck, and its comment now says so. ``tests/test_rules.py`` has U
+   shapes at 0.2 and 0.23 um that fail, at 0.24 and 0.3 um that pass, and a short and a narrow
+   one that are no case.
+
 Simulation
 ----------
 
@@ -472,6 +486,12 @@ The figures below come from the routed block with its extracted parasitics (``ma
    Slew, capacitance and fanout violators       0          0
    ============================================ ========== ==========
 
+The bench prints the violators of each kind as ``slew_violations``, ``cap_violations`` and
+``fanout_violations``, the larger count of the two corners, with each corner's count as a debug
+figure. No row judges them. Before, the script printed only one debug count a corner for all
+three kinds together. The flow bench after that change (``signoff sim signoff/arrayramp.toml
+flow``) gives 0 of each kind at both corners, with the slacks of the table.
+
 Detailed routing ends with no violation in its fourth pass. The block has 187 cells besides fill
 with 3106 um2 of cell area. The run before that change had 186 (32 registers, 9 clock buffers,
 53 buffers from port buffering and timing repair, 15 inverters and 77 other gates) with
@@ -506,9 +526,11 @@ Logic testbench
 The channel testbench (``tests/logic/channel_tb.sv``) runs ``arrayramp_ctrl`` around the
 real-number channel model in Icarus. The 2 MHz clock starts at an odd phase and the host pins move
 at instants of the host's own, so edges fall anywhere in a clock cycle. ``scripts/logic_bench.py``
-runs the reset test and then this testbench, and the ``logic`` bench prints both figures,
-``reset_unknowns`` (row logic_reset) and ``failures`` (row logic_bench). You can run it alone with
-``signoff sim signoff/arrayramp.toml logic``.
+runs the reset test and then this testbench once with the model parameters of each corner, the
+files ``model/params/tt.svh``, ``slow.svh`` and ``fast.svh`` that ``make model-params`` writes. The
+``logic`` bench prints ``reset_unknowns`` (row logic_reset) and the sum of the three corners'
+``failures`` (row logic_bench), with each corner's count as ``dbg_failures_tt`` and so on. You can
+run it alone with ``signoff sim signoff/arrayramp.toml logic``.
 
 .. list-table::
    :header-rows: 1
@@ -521,8 +543,9 @@ runs the reset test and then this testbench, and the ``logic`` bench prints both
        end codes, at 10 and 25 mV of each sign, 24 from a fixed-seed spread (normal with 1.5 mV
        sigma, uniform to 12 mV of each sign), and three with rst, intg, ch and gain moving during
        the search. The trial code at every decision, the final code against a rounding reference
-       search, a residual of at most half a step inside the trim range, and cal_done within 60 us
-       and only after the sixth decision are checked.
+       search, a residual inside the trim range of at most half a step plus the half unit's
+       distance from half a step and the comparator's offset, and cal_done within 60 us and only
+       after the sixth decision are checked.
    * - Conversions
      - Every channel (50, 120, 350 and 800 kOhm) at every gain code, integrated to about 0.4 V.
        The held output must equal G (V_CM,INT - V_SENSE) T_INT / (R C_INT) plus (1 + G) times
@@ -557,6 +580,17 @@ Held output with the model's ramp error
    within the tolerance of 0.2 % plus 0.1 mV. The model's own fault on the edge of a2, which the
    testbench found first, is under the channel model below.
 
+Testbenches built the model with its round defaults
+   The channel and calibration testbenches instantiated ``arrayramp_model`` without parameters,
+   so the logic was checked against the defaults in the model's file (a 0.25 mV trim step, a
+   0.125 mV half unit, an open-loop gain of 300) and never against a corner's. With the slow
+   corner's parameters 94 of the 1000 calibration offsets lie beyond the trim range, where the
+   defaults left 71. The shared harness now includes one corner's file from ``model/params``,
+   which the scripts name in ``MODEL_PARAMS``, and passes every parameter on. The files are
+   written by ``make model-params`` from the model bench at each corner, and each begins with a
+   line that names that target. With them the channel testbench prints failures = 0 at tt, slow
+   and fast (``python3 scripts/logic_bench.py``, parameters of the ``make model-params`` run below).
+
 Planted errors
    ``tests/test_logic.py`` applies each patch in ``tests/faults/logic`` to a copy of the RTL and
    runs the reset test, the search test and the channel testbench on it. The channel testbench
@@ -587,37 +621,71 @@ Planted errors
 
 Calibration over 1000 offsets
    ``make calibration`` calibrates the logic around the model at 800 offsets from a normal
-   distribution with 1.5 mV sigma and 200 uniform to 12 mV of each sign, with fixed seeds, and
-   writes ``records/calibration.txt`` (15 s of CPU). The 929 offsets inside the trim range leave
-   at most 0.125 mV against the 0.25 mV step, and none exceeds half a step. The 71 beyond it end
-   at code 0 or 63. cal_done rises 48.00 to 48.50 us after the release of rst_n, and no code
-   differs from the reference search.
+   distribution with 1.5 mV sigma and 200 uniform to 12 mV of each sign, with fixed seeds, once
+   with each corner's parameters, and writes ``records/calibration_tt.txt``,
+   ``calibration_slow.txt`` and ``calibration_fast.txt`` (42 s of CPU for the three). The first
+   record, written with the model's defaults, said that no residual exceeded half a step. That
+   holds only while the half unit is exactly half a step. The search rounds where the half unit
+   puts the code boundary, so a residual inside the trim range may reach half a step plus the
+   half unit's distance from half a step, plus the comparator's offset referred to the OTA
+   input. Each record checks its residuals against that limit, taken from its own corner's step,
+   half unit and comparator offset.
+
+   =========================== ========== ========== ==========
+   Figure                      tt         slow       fast
+   =========================== ========== ========== ==========
+   Trim step (mV)              0.2487     0.2161     0.3145
+   Half unit (mV)              0.1242     0.1079     0.1571
+   Residual limit (mV)         0.1245     0.1083     0.1575
+   Offsets inside the range    928        906        961
+   Worst residual (mV)         0.1244     0.1081     0.1569
+   Above half a step           2          1          0
+   Offsets beyond the range    72         94         39
+   =========================== ========== ========== ==========
+
+   The three residuals above half a step exceed it by at most 0.11 uV, since the half unit lies
+   0.12 to 0.16 uV under half a step at every corner. Every offset beyond the range ends at code
+   0 or 63, cal_done rises 48.00 to 48.50 us after the release of rst_n at every corner, and no
+   code differs from the reference search.
 
 Channel model
 -------------
 
 The model bench (``model``, ``model/model_bench.py``) checks the real-number model
-``model/arrayramp_model.sv`` against the transistors at each corner. Three short block runs give
+``model/arrayramp_model.sv`` against the transistors at each corner. Four short block runs give
 the model's parameters. The channel's analog blocks (bias, sensor_mux, integrator, pga and the
 comparator as a load, without the logic) then convert the five INL points (350 k to 800 k, 6 us,
 gain 3), driven with the control lines that the logic makes in conversion through 1 kOhm, at trim
 code 32 with the half-step unit off. The 48 us of calibration is not simulated. The same five
 conversions run through the model in Icarus, and ``error_pct_span`` is the worst difference in %
 of the span of the transistor outputs. You can read every parameter as a ``param_`` figure of the
-run, and the run folder keeps them in ``model_params.svh``.
+run, and the run folder keeps them in ``model_params.svh``. ``make model-params`` runs the bench
+at tt, slow and fast and copies each corner's file to ``model/params``, where the logic
+testbenches read them, and summarises the run in ``records/model_params.txt``.
 
-=============== ========================================================================
-Deck            Parameters
-=============== ========================================================================
-``integ_block`` VOS_INT, GBW_INT (loop crossover), GBW_AMP, I_LEAK, C_INT
-``trim_block``  VOS_OTA (code 32), TRIM_STEP (codes 0 to 63), TRIM_HALF
-``pga_block``   D_SAMPLE (a1 to ``sampp`` and a2 to ``sampn``), GAIN0 to GAIN7
-``channel``     the five held outputs of the transistor half
-=============== ========================================================================
+==================== ===================================================================
+Deck                 Parameters
+==================== ===================================================================
+``integ_block``      VOS_INT, GBW_INT (loop crossover), GBW_AMP, I_LEAK, C_INT
+``trim_block``       VOS_OTA (code 32), TRIM_STEP (codes 0 to 63), TRIM_HALF
+``comparator_block`` VOS_CMP
+``pga_block``        A_OPEN, D_SAMPLE (a1 to ``sampp`` and a2 to ``sampn``), GAIN0 to GAIN7,
+                     VOUT_MAX
+``channel``          the five held outputs of the transistor half
+==================== ===================================================================
 
 The PGA block steps its input by 0.45 V/G between the samples at each code and solves
-Vout = G dv + (1 + G) VOS_OTA for G. ``make linearity`` runs the bench at the typical corner and
-puts its parameters through the model over 20 k to 800 k at every gain, into
+Vout = G dv + (1 + G) VOS_OTA for G. Before the conversions it runs two calibration steps as the
+logic drives the first trial (code 32, half unit on, gain code 0, virtual grounds tied to vcmi,
+outputs shorted for two clock cycles and then released). The second step adds 0.2 mV across the
+OTA inputs at the release, and A_OPEN is the difference of the two outputs at the comparator's
+decision, 13 cycles (6.5 us) later, over 0.2 mV. After the eight codes it converts 0.75, 0.95 and
+1.15 V at code 7, and VOUT_MAX is the held output at which the output falls 1 % under
+G dv + (1 + G) VOS_OTA, interpolated between the last level inside 1 % and the first outside. The
+comparator block takes the comparator bench's method on a 10 ns clock: ramps of the input
+difference up and down by 2 mV a cycle, then by 0.1 mV a cycle around the coarse result, so
+VOS_CMP is resolved to 0.1 mV. ``make linearity`` runs the bench at the typical corner and puts
+its parameters through the model over 20 k to 800 k at every gain, into
 ``records/linearity.txt``.
 
 The fault ``tests/faults/integ_miller_half.patch`` sizes the op-amp's Miller capacitor at half its
@@ -660,13 +728,49 @@ High-code gains low at the slow corner
    341 ns and the transfer left only 0.54 us to settle. The PGA block now reads each code
    1.45 us after a2 (GAIN7 9.986).
 
+Open-loop gain, comparator offset and output swing were fixed
+   A_OPEN (300), VOS_CMP (0) and VOUT_MAX (0.9 V) were constants in the model that no block run
+   measured. They are now measured as described above and written with the other parameters.
+   The ``make model-params`` run (ota_core extracted, the other blocks schematic, no mismatch)
+   gives the figures below, with model_agree at 0.074, 0.271 and 0.029 % of span.
+
+   ======== ======== ============ ==============
+   Corner   A_OPEN   VOS_CMP (mV) VOUT_MAX (V)
+   ======== ======== ============ ==============
+   tt       685.6    0.00         0.919
+   slow     565.8    0.05         0.787
+   fast     848.1    -0.05        0.954
+   ======== ======== ============ ==============
+
+   The comparator's offset is within the 0.1 mV resolution at every corner, so it moves the
+   search by under 0.1 uV at the OTA input. Without the added input the step leaves -2.4 to
+   -3.5 mV at the decision, an OTA offset with the half unit on of -3.6 uV (tt), -4.3 uV (slow)
+   and -4.1 uV (fast), where the trim block reads -3.6, -3.8 and -4.1 uV. With it the output
+   reaches 0.11 to 0.17 V, far inside the swing. The error of the levels grows faster than
+   their output, so the interpolation between levels 0.2 V apart puts VOUT_MAX a little low.
+   The two steps and the three levels add about 4800 time points to the PGA block.
+
+TRIM_HALF 0.013 mV at the slow corner
+   The first run of ``make model-params`` gave TRIM_HALF 0.013 mV and VOS_OTA 0.010 mV at the
+   slow corner against a 0.216 mV step, and GAIN0 3.0005. The trim block's first window, at
+   code 32, ended 1 us after its CMFB clock stops, and at the slow corner the offset was still
+   moving there (+0.04 mV at 4.0 us, -0.04 mV at 4.5 us, +0.08 mV at 5.0 us, and within 0.2 uV
+   of +0.104 mV from 6 us on), so the window read code 32 and the half unit wrong and the PGA
+   block's gains were solved with that offset. Every window now starts 2 us later. The slow
+   corner then reads VOS_OTA 0.104 mV and TRIM_HALF 0.108 mV, half of the 0.216 mV step, and the
+   tt offset at code 32 moves by 3 uV. The slow figures of the CI run that the datasheet gave
+   before, VOS_OTA 0.082 mV and TRIM_HALF 0.086 mV, put the half-unit window at -0.004 mV as this
+   run does, so they most likely came from the same unsettled window. ``benches/trim.sp`` has
+   the same window times, and its half_ratio at the slow corner was not rerun here.
+
 CPU time
    Most of it is the transistor channel, whose 40 us carry a clock edge every 250 ns
    (the CMFB clock runs while the outputs are shorted), each of them taking about 80 time
-   steps at the sign-off options. The PGA block stops its clock after the start-up for the
-   same reason. The bench runs one simulation at a time and prints its own CPU time
-   (``dbg_cpu_s``). The table is from ``signoff sim signoff/arrayramp.toml model -j 2``, two
-   corners side by side on a lightly loaded machine:
+   steps at the sign-off options. The PGA block clocks its CMFB only while its outputs are
+   shorted before a release, for the same reason. The bench runs one simulation at a time and
+   prints its own CPU time (``dbg_cpu_s``). The first table is from
+   ``signoff sim signoff/arrayramp.toml model -j 2``, two corners side by side on a lightly
+   loaded machine, before the open-loop, comparator and swing measurements:
 
    ======== =========== =========== ========= ========= ========
    Corner   integ_block trim_block  pga_block channel   Total
@@ -677,6 +781,22 @@ CPU time
    ======== =========== =========== ========= ========= ========
 
    The per-deck times are wall times of single-threaded runs, so close to their CPU time. The
-   margin to 5 CPU minutes is small. The first timing, with a reset of 1 us and a start-up of
-   3.5 us, took 312 s at the fast corner, and a shorter PGA block, with 0.75 us from a2 to the
-   reading, left GAIN7 0.5 % low at tt.
+   first timing, with a reset of 1 us and a start-up of 3.5 us, took 312 s at the fast corner,
+   and a shorter PGA block, with 0.75 us from a2 to the reading, left GAIN7 0.5 % low at tt.
+
+   The second table is from the second ``make model-params`` run, with every deck as it stands,
+   on a machine that three other jobs shared:
+
+   ======== =========== ========== ================ ========= ========= ========
+   Corner   integ_block trim_block comparator_block pga_block channel   Total
+   ======== =========== ========== ================ ========= ========= ========
+   tt       6.2 s       5.4 s      9.0 s            90 s      231 s     341 s
+   slow     5.0 s       4.5 s      8.0 s            93 s      220 s     331 s
+   fast     4.6 s       3.8 s      8.2 s            99 s      194 s     310 s
+   ======== =========== ========== ================ ========= ========= ========
+
+   On the same shared machine the decks as they were before took 283 s at tt (pga_block 65 s,
+   channel 207 s), and the channel deck alone varied by 11 % between the two runs. The new
+   measurements add about 25 s to the PGA block and 8 s for the comparator block, so the bench
+   now takes 5.2 to 5.7 CPU minutes a corner on the shared machine, a little over the 5 minutes
+   it had.

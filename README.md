@@ -129,7 +129,8 @@ Other targets:
 | `make flow` | takes the logic through the kit's OpenROAD flow into `build/flow` and draws `doc/ctrl_layout.png` |
 | `make plots` | runs settle, loop, cal and model at the typical corner and draws the datasheet's curves into `doc/` |
 | `make linearity` | the channel model over 20 k to 800 k at every gain, into `records/linearity.txt` |
-| `make calibration` | the logic around the channel model over 1000 offsets, into `records/calibration.txt` |
+| `make model-params` | the model bench at tt, slow and fast, into the parameter files `model/params/tt.svh`, `slow.svh` and `fast.svh` and `records/model_params.txt` |
+| `make calibration` | the logic around the channel model over 1000 offsets with each corner's parameters, into `records/calibration_tt.txt`, `calibration_slow.txt` and `calibration_fast.txt` |
 
 ## Layout of the project
 
@@ -139,7 +140,7 @@ Other targets:
 | `rtl/` | `arrayramp_ctrl.sv` (search, phases, channel and gain decode) and its d_cosim wrapper |
 | `benches/` | plain ngspice decks, one per bench of the specification's verification table |
 | `layout/` | klayout.db script that draws `ota_core`, and the run of the kit's LVS deck |
-| `model/` | real-number SystemVerilog model of the channel, its bench and the block decks that give its parameters |
+| `model/` | real-number SystemVerilog model of the channel, its bench, the block decks that give its parameters and the parameters of each corner (`params/`) |
 | `flow/` | OpenROAD flow configuration of the logic, its script and the corner timing |
 | `scripts/` | measurement scripts (numpy, scipy), the layout rule script and the Icarus logic runs |
 | `tests/` | script tests, the logic testbenches and the planted faults |
