@@ -50,6 +50,98 @@ Flicker noise
    A 0.5 um pMOS load gave 96 nV/rtHz at 10 kHz. A 48/1 um load and pair gave 51 nV/rtHz at 10 kHz
    and 17.8 nV/rtHz at 1 MHz.
 
+The entries above describe the first op-amp, whose output device was a pMOS with its source on
+VDD. The entries below describe the op-amp that replaced it.
+
+Supply ripple reached the integrator output
+   The wirelessly powered supply carries steps and ripple at 100 kHz, 1 MHz and 13.56 MHz, and the
+   PGA samples the integrator output twice. A scratch testbench measures the magnitude of
+   v(out)/v(vdd) on the integ bench's integrate copies at 20 kOhm and 800 kOhm with an AC source on
+   VDD, while the multiplexer's and the integrator switches' drivers and pMOS wells sit on an ideal
+   quiet source, so the figure belongs to the op-amp and the bias cell alone. The first op-amp gave
+   0.046 to 0.071 at 100 kHz, 0.12 to 0.20 at 1 MHz and 0.53 to 0.76 at 13.56 MHz. Its output pMOS
+   had its source on VDD, and above the crossover the Miller capacitor holds its gate to its drain,
+   so VDD reached the output through it.
+
+   The op-amp is now a folded cascode behind the cascoded nMOS pair, with an nMOS low-voltage
+   cascode mirror, so the first stage output n1 is referred to VSS. It drives an nMOS common-source
+   output device whose pMOS load xm8 has its gate held to VDD by 8 pF behind a 357 kOhm filter, so
+   only the load's output conductance and drain junction reach the output. The bias input is
+   filtered (357 kOhm and 1.95 pF), because the bias cell's output current follows VDD. The pMOS
+   cascode gate is held to VDD by 0.49 pF, and the Miller capacitor with its zero resistor and the
+   switched reset capacitor are kept. The reset capacitor's switch is now an nMOS at nz, between
+   the zero resistor and the Miller capacitor, so no pMOS well touches the output. The table gives
+   the larger of the 20 kOhm and 800 kOhm figures for the new op-amp and for the first one (scratch
+   testbench, schematic).
+
+   ======== ======= ======= ========= ============== ============ ===============
+   Corner   100 kHz 1 MHz   13.56 MHz first, 100 kHz first, 1 MHz first, 13.56 MHz
+   ======== ======= ======= ========= ============== ============ ===============
+   tt       0.00073 0.0016  0.0024    0.057          0.157        0.647
+   slow     0.00088 0.0023  0.0022    0.071          0.203        0.533
+   fast     0.00066 0.0012  0.0027    0.046          0.123        0.757
+   ======== ======= ======= ========= ============== ============ ===============
+
+   At the four crossings of ``sweeps/crossings.toml`` the figures stay under 0.0019 at 100 kHz,
+   0.0021 at 1 MHz and 0.0033 at 13.56 MHz (ss with bcs passives). The largest remaining paths at
+   13.56 MHz are the load device and the top current sources with the fold nodes, which follow VDD
+   through the pMOS cascode gate.
+
+   The other figures of the op-amp, against the first one, are in the next table. Supply current,
+   open-loop gain at 0.55 V, systematic offset and input noise come from a scratch testbench of the
+   op-amp alone, with its bias from the bias cell, a unity-gain follower for offset, current and
+   noise, and a loop closed only at DC for the gain against the output level. The phase margin and
+   crossover are the integ bench's, GBW_AMP is the model bench's, the gain error is the integ bench
+   with 30 samples and the output noise is the noise bench (extracted ota_core, the rest
+   schematic).
+
+   =============================================== ======================= =======================
+   Figure (tt, slow, fast)                         First op-amp            This op-amp
+   =============================================== ======================= =======================
+   Supply current into vdd                         55.1, 37.9, 89.1 uA     63.9, 47.2, 95.4 uA
+   Open-loop gain at 0.55 V                        86.4, 86.7, 84.0 dB     92.7, 92.6, 91.3 dB
+   Output where the gain is 6 dB under its peak    0.845 V at slow         0.951 V at slow
+   Systematic offset, follower at 0.6 V            -54, -51, -73 uV        30, 27, 62 uV
+   Input noise at 10 kHz and 1 MHz, tt             51.1 and 17.8 nV/rtHz   47.3 and 16.3 nV/rtHz
+   GBW_AMP (model bench)                           13.6, 9.8, 18.7 MHz     14.6, 10.8, 19.8 MHz
+   Integrate crossover at 800 kOhm (integ)         5.37, 4.03, 7.07 MHz    4.41, 3.45, 5.53 MHz
+   integ_pm, worst state                           66.2, 62.7, 67.4 deg    66.1, 64.0, 62.9 deg
+   Output noise at gain 10 (noise bench)           2.14, 2.01, 2.21 mV     1.64, 1.54, 1.66 mV
+   Gain error at tt, mean less and plus 3 sigma    -2.97 and 2.48 %        -2.94 and 3.13 %
+   =============================================== ======================= =======================
+
+   The lowest integ_pm at the crossings is 57.8 degrees (ss with bcs passives, integrate at 800
+   kOhm). model_agree is 0.54 % of span at tt, 0.54 % at slow and 0.66 % at fast (model bench,
+   extracted ota_core with the rest schematic), and the parameters of the datasheet's model table
+   change with it (VOS_INT 30, 27 and 63 uV, GBW_INT and GBW_AMP as above). The datasheet and
+   README still give the figures of the last CI run, which had the first op-amp.
+
+Open-loop gain of 70 dB or less with a plain mirror
+   With a plain nMOS mirror under n1 the first stage gain was the mirror's gm/gds, 24 to 30 at any
+   length, and the open-loop gain was 61 to 76 dB over the sizes tried and 70 dB or less at the
+   fast corner. A low-voltage cascode needs n1 at 0.3 V or more at the fast corner, where a wide
+   output device in weak inversion sat at 0.19 V. The output device is now 5/1 um in moderate
+   inversion (n1 0.34 to 0.40 V), and the mirror devices (3/2 um) keep nd above the drain of their
+   cascode.
+
+Cascode current spread over the corners
+   The cascode branch is the difference of the top current and half the tail. With the top diode's
+   sink at a different drain voltage from the tail source, that difference spread from 0.48 uA
+   (slow) to 2.5 uA (fast). Every nMOS sink is now cascoded from vcn at the density of the tail
+   source, and the branch carries 2.0 to 3.5 uA.
+
+First conversion wrong after power-up
+   The model bench starts converting 3 us after the supply starts to rise, and at the slow corner
+   the bias cell's current settles only about 2.8 us after it. With the filters and the 8 pF load
+   decoupling, the op-amp was still settling in the first reset, and the first held output missed
+   the model's by 35.9 % of span at tt. Two changes made it settle within that reset. The filter
+   resistors are bypassed while rst is high, and the load diode gets three times its current from a
+   branch of the same density, which is cut off at the fall of rst, so the bias nodes do not move
+   when the integrator leaves reset. A 1 pF decoupling capacitor on the top sources' gate delayed
+   them and was dropped, which also lowered the 13.56 MHz figure at the fast corner. A boost of the
+   output pull-up during reset was tried and removed, because switching it off at every fall of rst
+   moved every held output at the slow corner by 9 to 10 mV.
+
 OTA and trim DAC
 ----------------
 
@@ -507,8 +599,9 @@ puts its parameters through the model over 20 k to 800 k at every gain, into
 ``records/linearity.txt``.
 
 The fault ``tests/faults/integ_miller_half.patch`` sizes the op-amp's Miller capacitor at half its
-2.2 pF. At tt it moves GBW_AMP from 13.6 to 26.4 MHz and GBW_INT from 5.37 to 8.26 MHz, and the
-integ bench's margin falls to 44.5 to 48.5 degrees against 62.7 to 67.4 degrees clean.
+2.17 pF. At tt it moves GBW_AMP from 14.6 to 28.9 MHz and the integrate crossover from 4.41 to
+6.16 MHz, and the integ bench's margin falls to 46.4 to 48.8 degrees against 62.9 to 66.1 degrees
+clean (schematic).
 
 Model 0.36 % too steep at the typical corner
    The first comparison met the row (0.55 % of span) but the model's slope was 0.36 % above the
