@@ -6,7 +6,7 @@ VVP := $(BUILD)/rtl/arrayramp_ctrl.vvp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 seeds crossings calibration
+.PHONY: all rtl deps convert test check signoff clean layout extracted rules lvs-kit cal30 cal-supply seeds crossings calibration
 
 all: rtl
 
@@ -77,6 +77,14 @@ cal30: deps rtl extracted
 	mkdir -p records
 	signoff sim signoff/arrayramp.toml cal --corner fast --samples 30 --out $(BUILD)/cal30 | tee $(BUILD)/cal30.txt
 	$(PYTHON) scripts/record.py --title "cal, 30 samples at the fast corner (make cal30)" $(BUILD)/cal30.txt > records/cal30.txt
+
+# calibration at one end of the supply range and conversion at the other, both
+# ways, 8 mismatch samples at the slow and fast corners
+cal-supply: deps rtl extracted
+	mkdir -p records
+	signoff sim signoff/arrayramp.toml cal_supply --corner slow,fast --samples 8 --at vdd=1.08 --at vdd_convert=1.32 -j 2 --out $(BUILD)/cal_supply_up | tee $(BUILD)/cal_supply_up.txt
+	signoff sim signoff/arrayramp.toml cal_supply --corner slow,fast --samples 8 --at vdd=1.32 --at vdd_convert=1.08 -j 2 --out $(BUILD)/cal_supply_down | tee $(BUILD)/cal_supply_down.txt
+	$(PYTHON) scripts/record.py --title "cal_supply, calibrated at one supply and converted at the other, 8 samples at the slow and fast corners (make cal-supply)" $(BUILD)/cal_supply_up.txt $(BUILD)/cal_supply_down.txt > records/cal_supply.txt
 
 # offset benches on two more draws of the mismatch samples, at the slow and fast corners
 SEEDS := 1 2

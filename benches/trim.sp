@@ -15,18 +15,22 @@ xmd1 ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 xmd2 ib_dly ib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
 
 * CMFB phases, 1 MHz, 10 ns apart, stopped with c2 high after two cycles
-* to save time steps. The output common mode is then still about 80 mV
-* high, which moves the end codes by about 0.05 mV and mid-scale by 1 uV.
-vp1 p1 0 pulse(0 {vdd} 1u 2n 2n 486n 1u)
-vp2 p2 0 pulse(0 {vdd} 1.5u 2n 2n 486n 1u)
-bc1 c1s 0 v=(time < 3.5u) ? v(p1) : 0
-bc2 c2s 0 v=(time < 3.5u) ? v(p2) : {vdd}
+* to save time steps
+* The clock starts at 4 us because the references of ota_bias settle only
+* after about 3.5 us at the slow corner. With the clock from 1 us, the first
+* window read code 32 about 0.02 mV short of its settled value there, and
+* the half-step unit seemed to move the offset by 0.47 of a step. The output
+* common mode then lies within 20 mV of VDD/2 at every corner.
+vp1 p1 0 pulse(0 {vdd} 4u 2n 2n 486n 1u)
+vp2 p2 0 pulse(0 {vdd} 4.5u 2n 2n 486n 1u)
+bc1 c1s 0 v=(time < 6.5u) ? v(p1) : 0
+bc2 c2s 0 v=(time < 6.5u) ? v(p2) : {vdd}
 rc1 c1s c1 1k
 rc2 c2s c2 1k
 
 * trim codes in five windows of one run: 32, 31, 0, 63, then 32 with the
 * half-step unit, which must move the offset by half a step against the code
-.param tw1=4.5u tw2=5.5u tw3=6.5u tw4=7.5u tend=8.5u
+.param tw1=7.5u tw2=8.5u tw3=9.5u tw4=10.5u tend=11.5u
 vt5 t5s 0 pwl(0 {vdd} {tw1} {vdd} {tw1+2n} 0 {tw3} 0 {tw3+2n} {vdd})
 vtl tls 0 pwl(0 0 {tw1} 0 {tw1+2n} {vdd} {tw2} {vdd} {tw2+2n} 0 {tw3} 0 {tw3+2n} {vdd} {tw4} {vdd} {tw4+2n} 0)
 vhalf halfs 0 pwl(0 0 {tw4} 0 {tw4+2n} {vdd})
@@ -57,18 +61,20 @@ edn dn 0 outn outp 1
 .save v(dn) v(outp) v(outn)
 .options method=gear
 
-.tran 2n {tend} 0 25n
+* Steps of at most 10 ns. With 25 ns, two of 30 schematic samples at the
+* slow corner stopped with "timestep too small" as the references came up.
+.tran 2n {tend} 0 10n
 
 .control
 set num_threads=1
 run
 
 * offset in each window, after 0.5 us of settling
-meas tran dbg_dn32 avg v(dn) from=4u to=4.5u
-meas tran dbg_dn31 avg v(dn) from=5u to=5.5u
-meas tran dbg_dn0 avg v(dn) from=6u to=6.5u
-meas tran dbg_dn63 avg v(dn) from=7u to=7.5u
-meas tran dbg_dnhalf avg v(dn) from=8u to=8.5u
+meas tran dbg_dn32 avg v(dn) from=7u to=7.5u
+meas tran dbg_dn31 avg v(dn) from=8u to=8.5u
+meas tran dbg_dn0 avg v(dn) from=9u to=9.5u
+meas tran dbg_dn63 avg v(dn) from=10u to=10.5u
+meas tran dbg_dnhalf avg v(dn) from=11u to=11.5u
 let vos_32 = -dbg_dn32*1000
 let vos_31 = -dbg_dn31*1000
 let vos_0 = -dbg_dn0*1000

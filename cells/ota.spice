@@ -13,12 +13,12 @@ xm2b foldn inn tail tail sg13_lv_pmos w=24u l=0.4u ng=4
 xdm tail tail tail tail sg13_lv_pmos w=24u l=0.4u ng=4 $ row-end dummies of the quad, one finger at each end of both rows
 
 * folding sinks
-xn1 foldp vbn vss vss sg13_lv_nmos w=42u l=2.4u ng=14 $ 14 uA in moderate inversion to saturate near 0.12 V, 100 um2 for 0.4 mV sigma
+xn1 foldp vbn vss vss sg13_lv_nmos w=42u l=2.4u ng=14 $ 14 uA in moderate inversion with a VDSAT of 0.11 to 0.16 V, 100 um2 for 0.4 mV sigma
 xn2 foldn vbn vss vss sg13_lv_nmos w=42u l=2.4u ng=14
 xdn vss vss vss vss sg13_lv_nmos w=6u l=2.4u ng=2 $ row-end dummies of the sinks
 
 * nMOS cascodes, gain-boosted
-xn3 outn gcp foldp vss sg13_lv_nmos w=16u l=1u ng=4 $ weak inversion at 3 uA, saturated above 0.1 V
+xn3 outn gcp foldp vss sg13_lv_nmos w=16u l=1u ng=4 $ weak inversion at 3.4 uA, saturated above 0.11 V
 xn4 outp gcn foldn vss sg13_lv_nmos w=16u l=1u ng=4
 
 * boosters
@@ -27,16 +27,19 @@ xa2 gcn foldn vsb vsb sg13_lv_pmos w=1u l=1u ng=1
 xl1 gcp vbn vss vss sg13_lv_nmos w=1.5u l=2.4u ng=1 $ 0.5 uA load
 xl2 gcn vbn vss vss sg13_lv_nmos w=1.5u l=2.4u ng=1
 
-* booster source level, sets the folding nodes near 0.15 V
+* booster source level
+* The folding nodes sit 14 to 40 mV above the sinks' VDSAT over the corners.
+* They cannot go much higher, because at full swing one output is 0.3 V
+* under VDD/2 and its cascode needs its own VDSAT above the folding node.
 xvs vsb vtail vdd vdd sg13_lv_pmos w=3u l=1u ng=1 $ 3 uA, 2 uA left for the level device
-xlv vss vss vsb vsb sg13_lv_pmos w=1u l=1u ng=1 $ strong inversion, 0.15 V more than a booster
+xlv vss vss vsb vsb sg13_lv_pmos w=1u l=1.4u ng=1 $ strong inversion, folding nodes at 0.13 V (slow) to 0.2 V (fast)
 
 * pMOS cascodes
-xp3 outn vcp topp vdd sg13_lv_pmos w=24u l=1u ng=4 $ weak inversion at 3 uA
+xp3 outn vcp topp vdd sg13_lv_pmos w=24u l=1u ng=4 $ weak inversion at 3.4 uA
 xp4 outp vcp topn vdd sg13_lv_pmos w=24u l=1u ng=4
 
 * top sources under common-mode control
-xp1 topp cmctl vdd vdd sg13_lv_pmos w=12u l=1.2u ng=4 $ 3 uA in moderate inversion, gm a fifth of the pair
+xp1 topp cmctl vdd vdd sg13_lv_pmos w=12u l=1.2u ng=4 $ 3.4 uA in moderate inversion, gm a quarter of the pair's
 xp2 topn cmctl vdd vdd sg13_lv_pmos w=12u l=1.2u ng=4
 xdp vdd vdd vdd vdd sg13_lv_pmos w=6u l=1.2u ng=2 $ row-end dummies of the top sources
 

@@ -24,15 +24,18 @@ xvcp vcp vcp vdd vdd sg13_lv_pmos w=0.7u l=2u ng=1
 xnr nr ib vss vss sg13_lv_nmos w=6u l=2.4u ng=2
 xnrc vbpref vcn nr vss sg13_lv_nmos w=6.4u l=1u ng=1
 xprc vbpref vcp qr vdd sg13_lv_pmos w=9.6u l=1u ng=1
-xpr qr vbpref vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2 $ 2 uA, two thirds of a top source
+xpr qr vbpref vdd vdd sg13_lv_pmos w=7u l=1.2u ng=2 $ 2 uA, 7/12 of a top source for its 3.4 uA
 
 * trim DAC reference, 1 uA
 xnd nd ib vss vss sg13_lv_nmos w=3u l=2.4u ng=1
 xndc iref vcn nd vss sg13_lv_nmos w=3.2u l=1u ng=1
 
 * input common mode, 2 uA
-xnm vcmi ib vss vss sg13_lv_nmos w=6u l=2.4u ng=2
-xpm vcmi vcmi vdd vdd sg13_lv_pmos w=0.5u l=3u ng=1 $ weak diode, vcmi 0.25 V at slow and 0.37 V at fast, the tail keeps over 0.3 V
+* The level stands on ground. Taken from VDD, it moved the pair's drains
+* by the whole supply step, and the pair's output conductance then moved the
+* calibrated offset when the supply changed after calibration.
+xpm vcmi vtail vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ copy of the tail reference
+xnm vcmi vcmi vss vss sg13_lv_nmos w=2u l=1u ng=1 $ diode, vcmi 0.35 V at slow and 0.26 V at fast at any supply, the tail keeps over 0.3 V
 xcm vcmi vss cap_cmim w=25u l=25u
 
 * output common-mode reference, VDD/2

@@ -8,16 +8,17 @@ xbias vdd 0 ib_int ib_ota ib_dly bias
 xmd1 ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 xmd2 ib_dly ib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
 
-* CMFB phases, 1 MHz, stopped with c2 high after two cycles as in the trim bench
-vp1 p1 0 pulse(0 {vdd} 1u 2n 2n 486n 1u)
-vp2 p2 0 pulse(0 {vdd} 1.5u 2n 2n 486n 1u)
-bc1 c1s 0 v=(time < 3.5u) ? v(p1) : 0
-bc2 c2s 0 v=(time < 3.5u) ? v(p2) : {vdd}
+* CMFB phases, 1 MHz, stopped with c2 high after two cycles, from 4 us as in
+* the trim bench, so that every window reads settled references
+vp1 p1 0 pulse(0 {vdd} 4u 2n 2n 486n 1u)
+vp2 p2 0 pulse(0 {vdd} 4.5u 2n 2n 486n 1u)
+bc1 c1s 0 v=(time < 6.5u) ? v(p1) : 0
+bc2 c2s 0 v=(time < 6.5u) ? v(p2) : {vdd}
 rc1 c1s c1 1k
 rc2 c2s c2 1k
 
 * trim codes in five windows of one run: 32, 31, 0, 63, then 32 with the half-step unit
-.param tw1=4.5u tw2=5.5u tw3=6.5u tw4=7.5u tend=8.5u
+.param tw1=7.5u tw2=8.5u tw3=9.5u tw4=10.5u tend=11.5u
 vt5 t5s 0 pwl(0 {vdd} {tw1} {vdd} {tw1+2n} 0 {tw3} 0 {tw3+2n} {vdd})
 vtl tls 0 pwl(0 0 {tw1} 0 {tw1+2n} {vdd} {tw2} {vdd} {tw2+2n} 0 {tw3} 0 {tw3+2n} {vdd} {tw4} {vdd} {tw4+2n} 0)
 vhalf halfs 0 pwl(0 0 {tw4} 0 {tw4+2n} {vdd})
@@ -44,18 +45,18 @@ einn inn vcmi dn 0 -0.5
 edn dn 0 outn outp 1
 
 .save v(dn) v(outp) v(outn)
-.tran 2n {tend} 0 25n
+.tran 2n {tend} 0 10n
 
 .control
 set num_threads=1
 run
 
 * offset in each window after 0.5 us of settling, in mV
-meas tran dn32 avg v(dn) from=4u to=4.5u
-meas tran dn31 avg v(dn) from=5u to=5.5u
-meas tran dn0 avg v(dn) from=6u to=6.5u
-meas tran dn63 avg v(dn) from=7u to=7.5u
-meas tran dnhalf avg v(dn) from=8u to=8.5u
+meas tran dn32 avg v(dn) from=7u to=7.5u
+meas tran dn31 avg v(dn) from=8u to=8.5u
+meas tran dn0 avg v(dn) from=9u to=9.5u
+meas tran dn63 avg v(dn) from=10u to=10.5u
+meas tran dnhalf avg v(dn) from=11u to=11.5u
 let vos_32_mv = -dn32 * 1000
 let vos_31_mv = -dn31 * 1000
 let vos_0_mv = -dn0 * 1000

@@ -14,10 +14,12 @@ def summary(path):
         raise SystemExit(f"record: no transcript at {path}")
     lines = path.read_text(errors="replace").splitlines()
     rows = [line for line in lines if line.startswith("row ")]
-    if not rows:
-        raise SystemExit(f"record: {path} holds no row line, so the run did not finish")
-    benches = [line for line in lines if ": " in line and "=" in line and not line.startswith("row ")]
     notes = [line for line in lines if line.startswith(KEPT[1:])]
+
+    # A bench with no row of the specification ends on signoff's closing line alone.
+    if not rows and not any(line.startswith("Not a sign-off") for line in lines):
+        raise SystemExit(f"record: {path} holds neither a row line nor the closing line, so the run did not finish")
+    benches = [line for line in lines if ": " in line and "=" in line and not line.startswith("row ")]
     return benches + rows + notes
 
 

@@ -27,6 +27,15 @@ def test_keeps_rows_and_figures(tmp_path):
     assert "progress line" not in done.stdout
 
 
+def test_bench_without_rows(tmp_path):
+    (tmp_path / "a.txt").write_text(
+        "cal_supply fast vdd=1.08 vdd_convert=1.32 mismatch: offset_mv=0.01..0.2(sigma 0.07)\n"
+        "Not a sign-off. Schematic of bias, comparator; runs in build/cal_supply_up/spec\n")
+    done = run(tmp_path, "a.txt")
+    assert done.returncode == 0, done.stderr
+    assert "cal_supply fast vdd=1.08 vdd_convert=1.32 mismatch: offset_mv=" in done.stdout
+
+
 def test_missing_transcript_fails(tmp_path):
     (tmp_path / "a.txt").write_text(TRANSCRIPT)
     done = run(tmp_path, "a.txt", "missing.txt")
