@@ -17,7 +17,7 @@ xmd2 ib_dly ib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
 * CMFB phases, 1 MHz, 10 ns apart, stopped with c2 high after two cycles
 * to save time steps
 * The clock starts at 4 us because the references of ota_bias settle only
-* after about 3.5 us at the slow corner. With the clock from 1 us, the first
+* after about 3.6 us at the slow corner. With the clock from 1 us, the first
 * window read code 32 about 0.02 mV short of its settled value there, and
 * the half-step unit seemed to move the offset by 0.47 of a step. The output
 * common mode then lies within 20 mV of VDD/2 at every corner.

@@ -84,6 +84,132 @@ Calibration rounded the wrong way at the fast corner
    The half-step unit is now one unit finger, and the trim bench reads its shift against the
    step (half_ratio, 0.48 to 0.56 at the fast corner over two samples).
 
+Calibrated offset moved with the supply
+   The trim bench at the typical corner with 8 samples and the code held at 32 moved the offset of
+   sample 3 from -1.798 to -1.646 mV at the OTA input between 1.08 and 1.32 V (schematic), about
+   0.2 mV at the PGA input at gain 3. A part that is calibrated at one supply and converts at
+   another carries that shift on top of its residual.
+
+   A scratch deck kept that sample's drawn device parameters in one group of devices at a time and
+   left the rest nominal. The boosters (xa1, xa2) gave 0.058 mV of the shift, their loads (xl1,
+   xl2) 0.046 mV, the sinks 0.018 mV and the input pair 0.007 mV. The trim DAC's units, reference
+   and switches, the references in ota_bias and the bias cell gave 0.001 mV each, as much as the
+   nominal circuit moves. A booster or load mismatch sets the two folding nodes apart, and the
+   sinks turn that difference into a current through their output conductance. The sinks sat under
+   their VDSAT (0.115 V against 0.127 V at 1.08 V, typical), where that conductance is large, and
+   it fell 9 % as the folding nodes rose 4 mV with the supply, because xvs then passes 3 % more
+   current, most of it into the level device. The fast corner adds a second path. vcmi was a diode
+   from VDD, so the pair's drains followed the supply, and at 1.08 V the pair had only 0.31 V
+   across it and loaded the folding nodes with its own output conductance. With the level device
+   lengthened to 2 um and vcmi held by an ideal source in the same sample, the shift at the fast
+   corner fell from 0.096 to 0.026 mV.
+
+   The table gives the worst shift at each sample's calibrated code, from trim runs at 1.08 and
+   1.32 V with 8 samples (schematic). The offset is taken as linear in the code between code 0,
+   code 32 with the half-step unit and code 63, at the code where the 1.08 V offset crosses zero.
+
+   ===================================== ========== ========== ==========
+   Circuit                               tt (mV)    slow (mV)  fast (mV)
+   ===================================== ========== ========== ==========
+   Before                                0.138      0.144      0.130
+   vcmi from ground alone                not run    0.145      0.097
+   Level device of 2 um alone            0.050      0.047      0.096
+   Both, level device of 2 um            0.032      0.039      0.024
+   Both, level device of 1.4 um (built)  0.052      0.068      0.036
+   ===================================== ========== ========== ==========
+
+   Both causes are mended. The level device xlv is 1.4 um long instead of 1 um, which saturates the
+   sinks (see the next entry), and vcmi now stands on ground: a 2/1 um nMOS diode fed by a copy of
+   the tail reference. It sits at 0.35 V (slow), 0.31 V (typical) and 0.26 V (fast) and moves by at
+   most 2 mV over the supply range, which keeps at least 0.35 V across the pair and 0.31 V across
+   the tail at 1.08 V. The trim DAC does not need a change. Its half-span shrinks by 0.5 % (fast)
+   to 1.7 % (slow) from 1.08 to 1.32 V, which matters only far from mid-scale.
+
+   The cal_supply bench calibrates at one supply, converts once, moves the supply to the other end
+   of the range over 5 us and converts again. ``make cal-supply`` runs it both ways at the slow and
+   fast corners with 8 samples (records/cal_supply.txt, extracted ota_core, the other blocks
+   schematic). The figures are input-referred at gain 3.
+
+   ======================== ================== ================== ====================
+   Corner, supply           Worst before move  Worst after move   Shift
+   ======================== ================== ================== ====================
+   slow, 1.08 to 1.32 V     0.196 mV           0.190 mV           -0.062 to 0.018 mV
+   fast, 1.08 to 1.32 V     0.314 mV           0.359 mV           -0.057 to 0.045 mV
+   slow, 1.32 to 1.08 V     0.189 mV           0.245 mV           -0.033 to 0.063 mV
+   fast, 1.32 to 1.08 V     0.349 mV           0.319 mV           -0.030 to 0.047 mV
+   ======================== ================== ================== ====================
+
+   Every sample stays under the specification's 0.5 mV after the move. The 0.35 mV aimed at for
+   margin is missed by sample 7 at the fast corner, calibrated at 1.08 V, which reads 0.314 mV
+   before the move and 0.359 mV after it. Its residual at the calibration supply is already near
+   the aim, so the move adds only 0.045 mV.
+
+   The cal bench with 8 samples a corner (extracted ota_core, the other blocks schematic) now gives
+   at most 0.247 mV (typical), 0.194 mV (slow) and 0.354 mV (fast, sample 7, again just above the
+   aim), with cal_done at 48.0 us. The extracted block's mismatch samples are new draws after the
+   layout change, because Magic numbers the extracted devices in an order that follows the layout.
+   On the schematic, where the order is fixed, the same 30 samples give an untrimmed sigma of
+   1.01 mV before the change and 0.98 mV after it, with a correlation of 0.98 between the two. The
+   trim_cover row reads 0.161 at the slow corner on the new draw (30 samples), against 0.125 on the
+   old one.
+
+Half-step unit read 0.40 of a step at the slow corner
+   The model bench read TRIM_HALF = 0.086 mV against TRIM_STEP = 0.216 mV at the slow corner. An
+   operating point at the slow corner with the CMFB loop replaced by a servo showed the unit at its
+   intended size: one unit of 21.3 nA moves the offset by 0.104 mV at mid-scale, the half-step unit
+   by 0.108 mV and the step from code 31 to 32 by 0.208 mV, a ratio of 0.52. The low reading came
+   from the benches. The trim bench and the model's trim block read code 32 in their first window,
+   from 4 to 4.5 us, but at the slow corner the references of ota_bias settle only after about
+   3.6 us, and the CMFB clock had run from 1 us while the OTA was still unbiased. Code 32 read
+   0.082 mV there against 0.104 mV once settled.
+
+   The size is kept. Both decks now clock the CMFB from 4 us and read from 7 us, and the trim bench
+   steps at most 10 ns, because with 25 ns two of 30 schematic samples at the slow corner stopped
+   with "timestep too small" as the references came up. Without mismatch half_ratio is now 0.515
+   (typical), 0.518 (slow) and 0.513 (fast), and over 30 samples its mean is 0.54, 0.55 and 0.53
+   (trim bench, extracted ota_core). The model bench gives TRIM_HALF = 0.1089 mV against
+   TRIM_STEP = 0.2180 mV at the slow corner, a ratio of 0.50, and model_agree is at most 0.139 % of
+   span.
+
+Folding sinks under their VDSAT
+   The sinks xn1 and xn2 sat at 0.100, 0.117 and 0.154 V against a VDSAT of 0.113, 0.127 and
+   0.158 V (slow, typical and fast, each at its own supply), while their comment gave 0.15 V. The
+   folding nodes are set by the level device xlv less a booster's source-gate voltage. They have a
+   narrow window. The sinks need their VDSAT, and at full swing one output is 0.3 V under VDD/2,
+   where its nMOS cascode still needs its own VDSAT above the folding node. At the slow corner and
+   1.08 V that leaves 0.113 to about 0.14 V. A level device of 2 um put the folding nodes at 0.16
+   to 0.25 V and cut the gain at full swing to 68 dB at the slow corner and to 34 dB at the fast
+   corner at 1.08 V. The level device is now 1.4 um long, which puts the folding nodes at 0.127,
+   0.150 and 0.198 V, 14 to 40 mV above the sinks' VDSAT.
+
+   The table gives the open-loop gain from operating points at neighbouring differential outputs
+   (schematic, CMFB loop replaced by a servo). Full swing is 0.6 V differential.
+
+   ============================ ===================== =====================
+   Corner, supply               Before, mid and full  After, mid and full
+   ============================ ===================== =====================
+   slow, 1.08 V                 76.0 and 71.4 dB      78.9 and 71.4 dB
+   typical, 1.2 V               76.3 and 73.6 dB      78.8 and 75.3 dB
+   fast, 1.32 V                 75.3 and 71.9 dB      76.7 and 72.6 dB
+   fast, 1.08 V                 72.7 and 55.1 dB      74.8 and 50.9 dB
+   ============================ ===================== =====================
+
+   The last line is a crossing of the ranges, where the cascode at full swing leaves saturation
+   with either level. Saturated sinks carry 13.8 uA instead of 13.4 uA at the typical corner, so
+   each output branch now takes 3.4 uA instead of 3.0 uA. The CMFB reference xpr is 7 um wide
+   instead of 8 um, so that the top sources carry that current at vbpref and the CMFB holds the
+   output common mode where it did (cmctl 1.9 mV above vbpref at the typical corner against 2.0 mV
+   before). The OTA and its references draw 0.7 uA more at the typical corner, and the convert
+   bench at the typical corner reads 132.5 uW and a worst channel error of 5.25 % (132 uW and
+   5.26 % in the last CI run).
+
+   Settling at gain 10 takes at most 770.6 ns (slow, 731 ns before), and pm_diff and pm_cm are at
+   least 88.4 and 85.7 degrees (settle and loop benches, extracted ota_core at every corner).
+   ``signoff run signoff/ota_core.toml`` ends in SIGNOFF PASS. The block keeps its 85.9 x 108.1 um.
+   At the fast corner the loop bench now finds its operating point on the extracted block only
+   through ngspice's transient fallback after source stepping fails. Its margins there (88.46 and
+   85.74 degrees) agree with the schematic run (88.25 and 85.83 degrees).
+
 PGA
 ---
 

@@ -80,6 +80,11 @@ meets its rows: offset_cal at most 0.242 mV on seed 1 and 0.206 mV on seed 2, an
 every crossing. Of the 30 cal samples at the fast corner one reads 0.359 mV, above the 0.35 mV
 aimed at for margin though under the specification's 0.5 mV. The design notes have the details.
 
+`make cal-supply` (records/cal_supply.txt) calibrates at one end of the supply range and converts
+once there and once after the supply has moved to the other end, with the OTA changed since the
+CI run above. The offset after the move is at most 0.359 mV (fast corner, calibrated at 1.08 V),
+and the move itself shifts it by at most 0.063 mV.
+
 Noise is an estimate from `.noise` (ngspice has no periodic noise analysis) plus the sampled
 kT/C terms. The whole list of open items, with the reason for each, is `signoff/pending`.
 
@@ -124,6 +129,7 @@ Other targets:
 | `make rules` | measures LU.b and the wide-line spaces on the drawn block (`scripts/rules.py`) |
 | `make lvs-kit` | runs the kit's own KLayout LVS deck on the drawn block |
 | `make cal30` | 30 mismatch samples of `cal` at the fast corner, into `records/cal30.txt` |
+| `make cal-supply` | `cal_supply` calibrated at 1.08 V and converted at 1.32 V and the reverse, 8 samples at the slow and fast corners, into `records/cal_supply.txt` |
 | `make seeds` | `cal` and `trim` on two more draws at the slow and fast corners, into `records/seeds.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `records/crossings.txt` |
 | `make flow` | takes the logic through the kit's OpenROAD flow into `build/flow` and draws `doc/ctrl_layout.png` |
