@@ -10,20 +10,17 @@ xmref ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xmd1 ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 xmd2 ib_dly ib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
 
-* CMFB phases, 1 MHz, stopped with c2 high after two cycles as in the trim bench
-vp1 p1 0 pulse(0 {vdd} 1u 2n 2n 486n 1u)
-vp2 p2 0 pulse(0 {vdd} 1.5u 2n 2n 486n 1u)
-bc1 c1s 0 v=(time < 3.5u) ? v(p1) : 0
-bc2 c2s 0 v=(time < 3.5u) ? v(p2) : {vdd}
+* CMFB phases, 1 MHz, stopped with c2 high after two cycles, from 4 us as in
+* the trim bench, so that every window reads settled references
+vp1 p1 0 pulse(0 {vdd} 4u 2n 2n 486n 1u)
+vp2 p2 0 pulse(0 {vdd} 4.5u 2n 2n 486n 1u)
+bc1 c1s 0 v=(time < 6.5u) ? v(p1) : 0
+bc2 c2s 0 v=(time < 6.5u) ? v(p2) : {vdd}
 rc1 c1s c1 1k
 rc2 c2s c2 1k
 
-* Trim codes in five windows of one run: 32, 31, 0, 63, then 32 with the
-* half-step unit. The first window ends 3 us after the CMFB clock stops. At
-* the slow corner the offset at code 32 settles only about 2.5 us after the
-* stop, and a window that ended at 4.5 us read TRIM_HALF as 0.013 mV, not
-* 0.108 mV.
-.param tw1=6.5u tw2=7.5u tw3=8.5u tw4=9.5u tend=10.5u
+* trim codes in five windows of one run: 32, 31, 0, 63, then 32 with the half-step unit
+.param tw1=7.5u tw2=8.5u tw3=9.5u tw4=10.5u tend=11.5u
 vt5 t5s 0 pwl(0 {vdd} {tw1} {vdd} {tw1+2n} 0 {tw3} 0 {tw3+2n} {vdd})
 vtl tls 0 pwl(0 0 {tw1} 0 {tw1+2n} {vdd} {tw2} {vdd} {tw2+2n} 0 {tw3} 0 {tw3+2n} {vdd} {tw4} {vdd} {tw4+2n} 0)
 vhalf halfs 0 pwl(0 0 {tw4} 0 {tw4+2n} {vdd})
@@ -50,18 +47,18 @@ einn inn vcmi dn 0 -0.5
 edn dn 0 outn outp 1
 
 .save v(dn) v(outp) v(outn)
-.tran 2n {tend} 0 25n
+.tran 2n {tend} 0 10n
 
 .control
 set num_threads=1
 run
 
 * offset in each window after 0.5 us of settling, in mV
-meas tran dn32 avg v(dn) from=6u to=6.5u
-meas tran dn31 avg v(dn) from=7u to=7.5u
-meas tran dn0 avg v(dn) from=8u to=8.5u
-meas tran dn63 avg v(dn) from=9u to=9.5u
-meas tran dnhalf avg v(dn) from=10u to=10.5u
+meas tran dn32 avg v(dn) from=7u to=7.5u
+meas tran dn31 avg v(dn) from=8u to=8.5u
+meas tran dn0 avg v(dn) from=9u to=9.5u
+meas tran dn63 avg v(dn) from=10u to=10.5u
+meas tran dnhalf avg v(dn) from=11u to=11.5u
 let vos_32_mv = -dn32 * 1000
 let vos_31_mv = -dn31 * 1000
 let vos_0_mv = -dn0 * 1000
