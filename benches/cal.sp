@@ -1,5 +1,6 @@
 arrayramp gain-stage offset before and after the start-up calibration, gain 3
 .include ../cells/bias.spice
+.include ../cells/quiet_rail.spice
 .include ../cells/pga.spice
 .include ../cells/comparator.spice
 .include ../cells/ctrl.spice
@@ -54,11 +55,10 @@ xor3 a2l a2t a2n vdd 0 nor2
 xor4 a2n a2 vdd 0 inv4
 
 * bias, gain stage, comparator and logic
-xbias vdd 0 ib_int ib_ota ib_dly ib_rail ib_ref bias
-xmrail ib_rail ib_rail 0 0 sg13_lv_nmos w=2u l=4u ng=1
-xmref ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xbias vdd 0 ib_int ib_ota ib_rail ib_ref bias
+xrail vdd 0 ib_rail ib_ref vq quiet_rail
 xmload ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
-xpga vdd 0 vin vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota ib_dly
+xpga vdd 0 vq vin vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga
 xcmp vdd 0 outp outn cmp_clk cmp comparator
 xctl vdd 0 clk rst_n rst intg ch0 ch1 gain0 gain1 gain2 cmp int_rst park cal

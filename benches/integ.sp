@@ -24,10 +24,9 @@ vsi vsense_int 0 0.6
 * loop is broken between the op-amp input and the sense node, which the sense switch leaves at
 * kilohms, so a voltage and a current injection there are combined.
 .subckt loop_case vdd vss vcmint vsense vdump rst hold rsens=20k cpga=10p
-xbias vdd vss ib ib_ota ib_dly ib_rail ib_ref bias
+xbias vdd vss ib ib_ota ib_rail ib_ref bias
 xrail vdd vss ib_rail ib_ref vq quiet_rail
 xmo ib_ota ib_ota vss vss sg13_lv_nmos w=6u l=2.4u ng=1
-xmd ib_dly ib_dly vss vss sg13_lv_nmos w=2u l=4u ng=1
 xint vdd vss vq vcmint force fb ninv out ib rst hold vss integrator
 xmux vdd vss vq pad0 pad1 pad2 pad3 vdump force fb vdd vss vss vss hold sensor_mux
 vtest ninv fb dc 0 ac 1

@@ -1,5 +1,6 @@
 arrayramp PGA loop gains at gain 3, differential and common mode, hold and calibration
 .include ../cells/bias.spice
+.include ../cells/quiet_rail.spice
 .include ../cells/pga.spice
 .include ../cells/comparator.spice
 
@@ -40,13 +41,12 @@ rt0 vss t0 1k
 rhalf vss half 1k
 
 * bias the PGA and load the integrator output
-xbias vdd vss ib_int ib_ota ib_dly ib_rail ib_ref bias
-xmrail ib_rail ib_rail vss vss sg13_lv_nmos w=2u l=4u ng=1
-xmref ib_ref ib_ref vss vss sg13_lv_nmos w=2u l=4u ng=1
+xbias vdd vss ib_int ib_ota ib_rail ib_ref bias
+xrail vdd vss ib_rail ib_ref vq quiet_rail
 xmload ib_int ib_int vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * load the PGA with the ADC and the comparator
-xpga vdd vss vin vref outp outn vgp vgn ainp ainn cmfb cmctl ib_ota ib_dly
+xpga vdd vss vq vin vref outp outn vgp vgn ainp ainn cmfb cmctl ib_ota
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga
 cop outp vss 1p
 con outn vss 1p

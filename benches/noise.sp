@@ -18,10 +18,9 @@ rdp vdp0 vdump 50
 * that the operating point is the reset level instead of a rail; the small-
 * signal circuit is the same. The bench resistor across C_INT gives the
 * integrator a DC point and adds under 0.1 % of the sensor's current noise.
-xbias1 vdd 0 ib_int ib_ota1 ib_dly1 ib_rail ib_ref bias
+xbias1 vdd 0 ib_int ib_ota1 ib_rail ib_ref bias
 xrail vdd 0 ib_rail ib_ref vq quiet_rail
 xmd1 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=2u l=2u ng=1
-xmd2 ib_dly1 ib_dly1 0 0 sg13_lv_nmos w=2u l=4u ng=1
 rs0 sens0 vcmint 800k
 cp0 sens0 0 10p
 rs1 sens1 vdump 800k
@@ -44,13 +43,13 @@ cload vint 0 5p
 * node have no DC path of their own, so bench paths of 20 to 100 MOhm hold
 * them where the switched-capacitor loops would; their noise lies below
 * 10 kHz and is left out of the integration.
-xbias2 vdd 0 ib_int2 ib_ota ib_dly ib_rail2 ib_ref2 bias
+xbias2 vdd 0 ib_int2 ib_ota ib_rail2 ib_ref2 bias
 xmd4 ib_rail2 ib_rail2 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xmd5 ib_ref2 ib_ref2 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xmd3 ib_int2 ib_int2 0 0 sg13_lv_nmos w=2u l=2u ng=1
 vhigh high 0 {vdd}
 vclk clk 0 0
-xpga vdd 0 vin vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota ib_dly
+xpga vdd 0 vq vin vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota
 + clk high high high high high low low low low low low high low hold pga
 vin vin0 0 dc 0.7 ac 1
 rin vin0 vin 200

@@ -35,10 +35,9 @@ vhold hold0 0 pwl(0 0 {thold} 0 {thold+1n} {vdd} {tfree} {vdd} {tfree+1n} 0)
 rhold hold0 hold 1k
 
 * bias, rail and its real load
-xbias vdd 0 ib_int ib_ota ib_dly ib_rail ib_ref bias
+xbias vdd 0 ib_int ib_ota ib_rail ib_ref bias
 xmi ib_int ib_int 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xmo ib_ota ib_ota 0 0 sg13_lv_nmos w=6u l=2.4u ng=1
-xmd ib_dly ib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xrail vdd 0 ib_rail ib_ref vq quiet_rail
 xmux vdd 0 vq sens0 sens1 sens2 sens3 vdump force sense sel0 sel1 sel2 sel3 hold sensor_mux
 

@@ -1,5 +1,6 @@
 arrayramp PGA settling at gain 10, 0.5 V differential output step
 .include ../cells/bias.spice
+.include ../cells/quiet_rail.spice
 .include ../cells/pga.spice
 .include ../cells/comparator.spice
 
@@ -40,13 +41,12 @@ rt0 0 t0 1k
 rhalf 0 half 1k
 
 * bias the PGA and load the integrator output
-xbias vdd 0 ib_int ib_ota ib_dly ib_rail ib_ref bias
-xmrail ib_rail ib_rail 0 0 sg13_lv_nmos w=2u l=4u ng=1
-xmref ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xbias vdd 0 ib_int ib_ota ib_rail ib_ref bias
+xrail vdd 0 ib_rail ib_ref vq quiet_rail
 xmload ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * load the PGA with the ADC and the comparator
-xpga vdd 0 vin vref outp outn vgp vgn vgp vgn cmfb cmfb ib_ota ib_dly
+xpga vdd 0 vq vin vref outp outn vgp vgn vgp vgn cmfb cmfb ib_ota
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga
 cop outp 0 1p
 con outn 0 1p

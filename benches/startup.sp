@@ -6,18 +6,16 @@ Bias start-up after a supply ramp
 
 vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vss vss 0 0
-xbias vdd vss ib_int ib_ota ib_dly ib_rail ib_ref bias
+xbias vdd vss ib_int ib_ota ib_rail ib_ref bias
 
 * receivers, sized as in opamp_int, ota_core, the delay cells and the quiet rail
 vref ib_int load_int 0
 xmint load_int load_int vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmota ib_ota ib_ota vss vss sg13_lv_nmos w=6u l=2.4u ng=1
-xmdly ib_dly ib_dly vss vss sg13_lv_nmos w=2u l=4u ng=1
 xmrail ib_rail ib_rail vss vss sg13_lv_nmos w=2u l=4u ng=1
 xrref ib_ref vss vss rppd w=0.5u l=515u
 xcw1 ib_int vss cparasitic c=50f
 xcw2 ib_ota vss cparasitic c=50f
-xcw3 ib_dly vss cparasitic c=50f
 xcw4 ib_rail vss cparasitic c=50f
 xcw5 ib_ref vss cparasitic c=50f
 

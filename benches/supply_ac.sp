@@ -14,9 +14,8 @@ vdump vdump 0 0.6
 * Channel 0 integrating from an 800 k sensor, as in the integ bench: the
 * sensor returns to 0.6 V and 1 MOhm spans C_INT, so the integrator has an
 * operating point. The PGA's C1 bank loads the output behind 2 kOhm.
-xbias vdd 0 ib ib_ota ib_dly ib_rail ib_ref bias
+xbias vdd 0 ib ib_ota ib_rail ib_ref bias
 xmo ib_ota ib_ota 0 0 sg13_lv_nmos w=6u l=2.4u ng=1
-xmd ib_dly ib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xrail vdd 0 ib_rail ib_ref vq quiet_rail
 xint vdd 0 vq vcmint force fb fb out ib 0 0 0 integrator
 xmux vdd 0 vq pad0 pad1 pad2 pad3 vdump force fb vdd 0 0 0 0 sensor_mux

@@ -10,11 +10,10 @@ arrayramp trim DAC coverage, ota_core offset at codes 0, 31, 32 and 63, and the 
 vdd vdd 0 pwl(0 0 2u {vdd})
 
 * bias with its other outputs loaded
-xbias vdd 0 ib_int ib_ota ib_dly ib_rail ib_ref bias
+xbias vdd 0 ib_int ib_ota ib_rail ib_ref bias
 xmrail ib_rail ib_rail 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xmref ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=4u ng=1
 xmd1 ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
-xmd2 ib_dly ib_dly 0 0 sg13_lv_nmos w=2u l=4u ng=1
 
 * CMFB phases, 1 MHz, 10 ns apart, stopped with c2 high after two cycles
 * to save time steps

@@ -12,7 +12,7 @@
 + ch0 ch1 gain0 gain1 gain2 outp outn cal_done
 
 * bias currents and the quiet rail
-xbias vdd vss ib_int ib_ota ib_dly ib_rail ib_ref bias
+xbias vdd vss ib_int ib_ota ib_rail ib_ref bias
 xrail vdd vss ib_rail ib_ref vq quiet_rail
 
 * sensor multiplexer and integrator
@@ -20,7 +20,7 @@ xmux vdd vss vq sens0 sens1 sens2 sens3 vdump force fb sel0 sel1 sel2 sel3 hold 
 xint vdd vss vq vcmint force fb fb vint ib_int int_rst hold park integrator
 
 * gain stage with its trim and calibration comparator
-xpga vdd vss vint vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota ib_dly
+xpga vdd vss vq vint vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga
 xcmp vdd vss outp outn cmp_clk cmp comparator
 

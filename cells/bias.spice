@@ -1,6 +1,6 @@
 * Constant-gm bias
 
-.subckt bias vdd vss ib_int ib_ota ib_dly ib_rail ib_ref
+.subckt bias vdd vss ib_int ib_ota ib_rail ib_ref
 
 * core
 xm1 vbn vbn vss vss sg13_lv_nmos w=20u l=2u ng=4 $ W/L of 10 keeps the core in weak inversion at 2 uA
@@ -25,7 +25,6 @@ xm7 vbp sx vbn vss sg13_lv_nmos w=1u l=1u ng=1 $ kicks current into vbn while sx
 * outputs
 xm8 ib_int vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ copy of xm4, 2 uA
 xm9 ib_ota vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ copy of xm4, 2 uA
-xm10 ib_dly vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 $ half of xm4, 1 uA
 xm13 ib_rail vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ copy of xm4, 2 uA
 xm14 ib_ref vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ copy of xm4, 2 uA
 

@@ -71,7 +71,7 @@ xb4 c2b c2 vdd vss inv4
 * Segments of 3, 1, 2 and 4 unit capacitors. Each segment's switches are as
 * many fingers as it has units, so that the injection per unit is the same on
 * both sides and at every gain.
-.subckt c1side top vref vg samp xfer0 xfer1 xfer2 xfer3 vss
+.subckt c1side top vref vg samp xfer0 xfer1 xfer2 xfer3 vq vss
 xc0a top b0 cap_cmim w=18.26u l=18.26u $ Cu = 0.5 pF, kT/C at 0.1 mV a side
 xc0b top b0 cap_cmim w=18.26u l=18.26u
 xc0c top b0 cap_cmim w=18.26u l=18.26u
@@ -84,17 +84,16 @@ xc3c top b3 cap_cmim w=18.26u l=18.26u
 xc3d top b3 cap_cmim w=18.26u l=18.26u
 
 * bottom-plate sampling switches at vref (0.6 V)
-* The two banks open at different times into different source impedances
-* (the n bank still loads vin at the first sample, the p bank no longer does
-* at the second), so their channel charge splits differently. With 2/1 um a
-* unit that left 0.19 mV of input offset at the fast corner, after the trim.
-* 1/0.5 um a unit has a quarter of the channel charge; 0.5 um has the low
-* threshold of 1 um here, about 33 kOhm a unit at ss, 1.08 V, 0 C, so 16 ns
-* with 0.5 pF.
-xs0 b0 samp vref vss sg13_lv_nmos w=3u l=0.5u ng=3
-xs1 b1 samp vref vss sg13_lv_nmos w=1u l=0.5u ng=1
-xs2 b2 samp vref vss sg13_lv_nmos w=2u l=0.5u ng=2
-xs3 b3 samp vref vss sg13_lv_nmos w=4u l=0.5u ng=4
+* pMOS with their wells on the quiet rail, on at vss and off at the rail, so
+* the channel charge that each bank keeps when it opens does not follow VDD.
+* nMOS gates at VDD put the supply's value at each sample into the two banks,
+* 0.13 mV of the 0.31 mV that a 20 mV ripple at 13.56 MHz left at the input.
+* 1/0.5 um a unit has two thirds of the old nMOS's channel charge, about
+* 47 kOhm a unit at ss, 1.08 V, 0 C, so 23 ns with 0.5 pF.
+xs0 b0 samp vref vq sg13_lv_pmos w=3u l=0.5u ng=3
+xs1 b1 samp vref vq sg13_lv_pmos w=1u l=0.5u ng=1
+xs2 b2 samp vref vq sg13_lv_pmos w=2u l=0.5u ng=2
+xs3 b3 samp vref vq sg13_lv_pmos w=4u l=0.5u ng=4
 
 * transfer switches at vcmi (0.35 V)
 * 1/0.13 um a unit, 0.7 V of gate drive at the virtual ground; about 3 kOhm a
@@ -121,7 +120,7 @@ xp a onb b vdd sg13_lv_pmos w=20u l=0.13u ng=8
 .ends tgate
 
 * PGA
-.subckt pga vdd vss vin vref outp outn vgp vgn ainp ainn cmfb cmctl ib_ota ib_dly
+.subckt pga vdd vss vq vin vref outp outn vgp vgn ainp ainn cmfb cmctl ib_ota
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold
 
 * OTA with trim DAC and its references
@@ -137,8 +136,6 @@ xck2 clkgb clkg vdd vss inv
 xph clkg c1 c2 vdd vss phgen
 
 * sample delays
-* The delay cells draw no bias current, so ib_dly is left open here. The port
-* stays so that the channel and the testbenches keep their connections.
 xd1 a1i s1 vdd vss sdelay
 xd2 a2i s2 vdd vss sdelay
 xai1 a1 a1b vdd vss inv
@@ -156,13 +153,17 @@ xe3 s2d s2dd vdd vss dchain
 xe4 s2dd s2x vdd vss dchain
 
 * p side: first sample
-xgp1 s1 sampp vdd vss inv4
+* The bottom-plate driver stands on the quiet rail, so its high level is the
+* off level of the pMOS sampling switches.
+xgp1a s1 s1b vdd vss inv
+xgp1 s1b sampp vq vss inv4
 xgp2 s1d topp vdd vss inv4
 xgp3 topp toppbb vdd vss inv4
 xtopp vin xp topp toppbb vdd vss tgate
 
 * n side: second sample
-xgn1 s2 sampn vdd vss inv4
+xgn1a s2 s2b vdd vss inv
+xgn1 s2b sampn vq vss inv4
 xgn2 s2d topn vdd vss inv4
 xgn3 topn topnbb vdd vss inv4
 xtopn vin xn topn topnbb vdd vss tgate
@@ -183,8 +184,8 @@ xx2 gn1 xf2 vdd vss inv4
 xx3 gn2 xf3 vdd vss inv4
 
 * C1 banks
-xbankp xp vref vgp sampp xf0 xf1 xf2 xf3 vss c1side
-xbankn xn vref vgn sampn xf0 xf1 xf2 xf3 vss c1side
+xbankp xp vref vgp sampp xf0 xf1 xf2 xf3 vq vss c1side
+xbankn xn vref vgn sampn xf0 xf1 xf2 xf3 vq vss c1side
 
 * C2, across the OTA
 xc2p outn vgp cap_cmim w=18.26u l=18.26u $ C2 = Cu sets G = 3 + code
@@ -212,4 +213,6 @@ xcw4 outn vss cparasitic c=30f
 xcw5 xp vss cparasitic c=20f
 xcw6 xn vss cparasitic c=20f
 xcw7 vin vss cparasitic c=30f
+xcw8 sampp vss cparasitic c=20f
+xcw9 sampn vss cparasitic c=20f
 .ends pga

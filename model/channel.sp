@@ -3,7 +3,7 @@ arrayramp channel blocks in conversion, five sensors 350 k to 800 k, 6 us, gain 
 * The model bench puts the corner's header, the sign-off cells and the
 * project's own sub-blocks in front of this deck.
 
-.param tstart=3u tint=6u treset=0.6u thold=0.8u tsel=0.25u
+.param tstart=6u tint=6u treset=0.6u thold=0.8u tsel=0.25u
 .param tconv={treset+tint+thold}
 .param tend={tstart+5*tconv}
 
@@ -84,11 +84,11 @@ rt0 0 t0 1k
 rhalf 0 half 1k
 
 * the channel's analog blocks, wired as in the top level without the logic
-xbias vdd 0 ib_int ib_ota ib_dly ib_rail ib_ref bias
+xbias vdd 0 ib_int ib_ota ib_rail ib_ref bias
 xrail vdd 0 ib_rail ib_ref vq quiet_rail
 xmux vdd 0 vq sens0 sens1 sens2 sens3 vdump force fb sel0 sel1 sel2 sel3 hold sensor_mux
 xint vdd 0 vq vcmint force fb fb vint ib_int int_rst hold park integrator
-xpga vdd 0 vint vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota ib_dly
+xpga vdd 0 vq vint vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga
 xcmp vdd 0 outp outn cmp_clk cmp comparator
 xcw1 vint 0 cparasitic c=50f

@@ -12,10 +12,9 @@ vsi vsense_int 0 0.6
 * lead, and one C1 bank behind 2 kOhm of switch resistance. The selected
 * pad's sensor returns to 0.6 V, so that only the offset drives it.
 .subckt model_case vdd vss vcmint vsense vdump rsens=800k rdc=1meg loop_ac=0 inject_ac=0
-xbias vdd vss ib ib_ota ib_dly ib_rail ib_ref bias
+xbias vdd vss ib ib_ota ib_rail ib_ref bias
 xrail vdd vss ib_rail ib_ref vq quiet_rail
 xmo ib_ota ib_ota vss vss sg13_lv_nmos w=6u l=2.4u ng=1
-xmd ib_dly ib_dly vss vss sg13_lv_nmos w=2u l=4u ng=1
 xint vdd vss vq vcmint force fb ninv out ib vss vss vss integrator
 xmux vdd vss vq pad0 pad1 pad2 pad3 vdump force fb vdd vss vss vss vss sensor_mux
 vtest ninv fb dc 0 ac {loop_ac}

@@ -86,13 +86,12 @@ rt1 0 t1 1k
 rt0 0 t0 1k
 
 * bias the PGA and load the integrator output
-xbias vdd 0 ib_int ib_ota ib_dly ib_rail ib_ref bias
-xmrail ib_rail ib_rail 0 0 sg13_lv_nmos w=2u l=4u ng=1
-xmref ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xbias vdd 0 ib_int ib_ota ib_rail ib_ref bias
+xrail vdd 0 ib_rail ib_ref vq quiet_rail
 xmload ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * PGA loaded by the ADC and the comparator
-xpga vdd 0 vin vref outp outn vgp vgn ainp ainn cmfb cmfb ib_ota ib_dly
+xpga vdd 0 vq vin vref outp outn vgp vgn ainp ainn cmfb cmfb ib_ota
 + clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga
 cop outp 0 1p
 con outn 0 1p
