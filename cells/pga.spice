@@ -213,6 +213,6 @@ xcw4 outn vss cparasitic c=30f
 xcw5 xp vss cparasitic c=20f
 xcw6 xn vss cparasitic c=20f
 xcw7 vin vss cparasitic c=30f
-xcw8 sampp vss cparasitic c=20f
-xcw9 sampn vss cparasitic c=20f
+xcw8 sampp vss cparasitic c=60f
+xcw9 sampn vss cparasitic c=60f
 .ends pga
