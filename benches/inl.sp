@@ -1,14 +1,23 @@
 arrayramp linearity against sensor conductance, 350 k to 800 k, 6 us, gain 3
-.include ../cells/arrayramp.spice
+.include ../cells/bias.spice
+.include ../cells/quiet_rail.spice
+.include ../cells/sensor_mux.spice
+.include ../cells/integrator.spice
+.include ../cells/pga.spice
+.include ../cells/comparator.spice
 
-.param vdd=1.2
+* The analog channel converts the five points with its control lines driven
+* as the logic drives them in conversion, at trim code 32. The logic and the
+* 48 us of calibration are left out: an offset moves every point alike and
+* leaves the line's residuals as they are, and the convert bench runs the
+* whole channel with the logic.
 
-.param trstn=12u tstart=62u tint=6u treset=2u thold=2u tlead=0.5u
+.param tstart=6u tint=6u treset=0.6u thold=1.2u tsel=0.25u
 .param tconv={treset+tint+thold}
-.param tend={tstart+5*tconv+0.2u}
+.param tend={tstart+5*tconv}
 
 * supply and board references, decoupled at the pins by 1 nF with 1 Ohm of ESR
-vdd vdd 0 pwl(0 0 2u {vdd})
+vdd vdd 0 pwl(0 0 1u {vdd})
 vcm vcm0 0 0.6
 rcm vcm0 vcmint 50
 cdcm vcmint dcm 1n
@@ -37,43 +46,70 @@ cp1 sens1 0 10p
 cp2 sens2 0 10p
 cp3 sens3 0 10p
 
-* clock from the end of the supply ramp, and start-up reset
-* A clock that swings above a supply still ramping drives the gates past
-* their rails, which no pad allows, and stopped the run with "timestep too
-* small" at the clk node.
-vclk clk0 0 pulse(0 {vdd} 2u 2n 2n 248n 500n)
+* host clock from the end of the supply ramp
+vclk clk0 0 pulse(0 {vdd} 1u 2n 2n 248n 500n)
 rclk clk0 clk 1k
-vrn rstn0 0 pwl(0 0 {trstn} 0 {trstn+2n} {vdd})
-rrn rstn0 rst_n 1k
+cclk clk 0 200f
 
-* host phases: five conversions of tint
-vrst rst0 0 pulse(0 {vdd} {tstart} 2n 2n {treset} {tconv} 5)
-rrst rst0 rst 1k
-vintg intg0 0 pulse(0 {vdd} {tstart+treset-tlead} 2n 2n {tlead+tint} {tconv} 5)
-rintg intg0 intg 1k
+* Control lines as the logic drives them in conversion, 1 ns edges through
+* 1 kOhm. park falls at the first clock edge of the first reset, and each
+* select changes at the first clock edge of its reset, where the logic takes
+* the channel from the host.
+vpark park0 0 pwl(0 {vdd} {tstart+tsel} {vdd} {tstart+tsel+1n} 0)
+rpark park0 park 1k
+vrst rst0 0 pulse({vdd} 0 {tstart+treset} 1n 1n {tint+thold-1n} {tconv} 5)
+rrst rst0 int_rst 1k
+va1 a10 0 pulse(0 {vdd} {tstart+treset} 1n 1n {tint+thold-1n} {tconv} 5)
+ra1 a10 a1 1k
+va2 a20 0 pulse(0 {vdd} {tstart+treset+tint} 1n 1n {thold-1n} {tconv} 5)
+ra2 a20 a2 1k
 
-* channel select 0, 1, 2, 3, 0; gain code 0
-vch0 ch00 0 pwl(0 0 {tstart+tconv-0.2u} 0 {tstart+tconv-0.2u+2n} {vdd} {tstart+2*tconv-0.2u} {vdd}
-+ {tstart+2*tconv-0.2u+2n} 0 {tstart+3*tconv-0.2u} 0 {tstart+3*tconv-0.2u+2n} {vdd}
-+ {tstart+4*tconv-0.2u} {vdd} {tstart+4*tconv-0.2u+2n} 0)
-rch0 ch00 ch0 1k
-vch1 ch10 0 pwl(0 0 {tstart+2*tconv-0.2u} 0 {tstart+2*tconv-0.2u+2n} {vdd}
-+ {tstart+4*tconv-0.2u} {vdd} {tstart+4*tconv-0.2u+2n} 0)
-rch1 ch10 ch1 1k
-rg0 0 gain0 1k
-rg1 0 gain1 1k
-rg2 0 gain2 1k
+* channel select 0, 1, 2, 3, 0
+vsel0 sel00 0 pwl(0 0 {tstart+tsel} 0 {tstart+tsel+1n} {vdd} {tstart+tconv+tsel} {vdd}
++ {tstart+tconv+tsel+1n} 0 {tstart+4*tconv+tsel} 0 {tstart+4*tconv+tsel+1n} {vdd})
+rsel0 sel00 sel0 1k
+vsel1 sel10 0 pwl(0 0 {tstart+tconv+tsel} 0 {tstart+tconv+tsel+1n} {vdd}
++ {tstart+2*tconv+tsel} {vdd} {tstart+2*tconv+tsel+1n} 0)
+rsel1 sel10 sel1 1k
+vsel2 sel20 0 pwl(0 0 {tstart+2*tconv+tsel} 0 {tstart+2*tconv+tsel+1n} {vdd}
++ {tstart+3*tconv+tsel} {vdd} {tstart+3*tconv+tsel+1n} 0)
+rsel2 sel20 sel2 1k
+vsel3 sel30 0 pwl(0 0 {tstart+3*tconv+tsel} 0 {tstart+3*tconv+tsel+1n} {vdd}
++ {tstart+4*tconv+tsel} {vdd} {tstart+4*tconv+tsel+1n} 0)
+rsel3 sel30 sel3 1k
 
-* device under test
-xdut vdd 0 sens0 sens1 sens2 sens3 vcmint vdump clk rst_n rst intg ch0 ch1 gain0 gain1 gain2
-+ outp outn cal_done arrayramp
+* gain code 0, output short enabled, comparator idle, trim code 32, half-step unit off
+rg0 0 g0 1k
+rg1 0 g1 1k
+rg2 0 g2 1k
+rps vdd pshort 1k
+rcc 0 cmp_clk 1k
+rt5 vdd t5 1k
+rt4 0 t4 1k
+rt3 0 t3 1k
+rt2 0 t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
+rhalf 0 half 1k
+
+* the channel's analog blocks, wired as in the top level without the logic
+xbias vdd 0 ib_int ib_ota ib_rail ib_ref bias
+xrail vdd 0 ib_rail ib_ref vq quiet_rail
+xmux vdd 0 vq sens0 sens1 sens2 sens3 vdump force fb sel0 sel1 sel2 sel3 hold sensor_mux
+xint vdd 0 vq vcmint force fb fb vint ib_int int_rst hold park integrator
+xpga vdd 0 vq vint vcmint outp outn vgp vgn vgp vgn cmfb cmfb ib_ota
++ clk a1 a2 g0 g1 g2 pshort t0 t1 t2 t3 t4 t5 half hold pga
+xcmp vdd 0 outp outn cmp_clk cmp comparator
+xcw1 vint 0 cparasitic c=50f
+xcw2 fb 0 cparasitic c=20f
+xcw3 force 0 cparasitic c=30f
+
+* ADC input
 cop outp 0 1p
 con outn 0 1p
 
-.save v(outp) v(outn) v(cal_done)
-* Steps of at most 10 ns. At 20 ns a few runs stopped with "timestep too
-* small" at a second sample, where the C1 banks, virtual grounds and top
-* plates become one floating capacitor network within 3 ns.
+.save v(outp) v(outn) v(vint)
+* Steps of at most 10 ns across the second sample, as in the linearity bench.
 .tran 2n {tend} 0 10n
 
 * held outputs, read just before each next reset
@@ -92,6 +128,7 @@ con outn 0 1p
 .meas tran vout5_p find v(outp) at={tstart+5*tconv-50n}
 .meas tran vout5_n find v(outn) at={tstart+5*tconv-50n}
 .meas tran vout5 param='vout5_p-vout5_n'
+
 .meas tran gsens1 param='1e6/800e3'
 .meas tran gsens2 param='1e6/605.405e3'
 .meas tran gsens3 param='1e6/486.957e3'

@@ -71,7 +71,7 @@ xb4 c2b c2 vdd vss inv4
 * Segments of 3, 1, 2 and 4 unit capacitors. Each segment's switches are as
 * many fingers as it has units, so that the injection per unit is the same on
 * both sides and at every gain.
-.subckt c1side top vref vg samp xfer0 xfer1 xfer2 xfer3 vq vss
+.subckt c1side top vref vg samp xfer0 xfer1 xfer2 xfer3 vss
 xc0a top b0 cap_cmim w=18.26u l=18.26u $ Cu = 0.5 pF, kT/C at 0.1 mV a side
 xc0b top b0 cap_cmim w=18.26u l=18.26u
 xc0c top b0 cap_cmim w=18.26u l=18.26u
@@ -84,16 +84,18 @@ xc3c top b3 cap_cmim w=18.26u l=18.26u
 xc3d top b3 cap_cmim w=18.26u l=18.26u
 
 * bottom-plate sampling switches at vref (0.6 V)
-* pMOS with their wells on the quiet rail, on at vss and off at the rail, so
-* the channel charge that each bank keeps when it opens does not follow VDD.
+* pMOS on at vss and off at the quiet rail, with their wells at vref, so the
+* channel charge that each bank keeps when it opens does not follow VDD.
 * nMOS gates at VDD put the supply's value at each sample into the two banks,
 * 0.13 mV of the 0.31 mV that a 20 mV ripple at 13.56 MHz left at the input.
-* 1/0.5 um a unit has two thirds of the old nMOS's channel charge, about
-* 47 kOhm a unit at ss, 1.08 V, 0 C, so 23 ns with 0.5 pF.
-xs0 b0 samp vref vq sg13_lv_pmos w=3u l=0.5u ng=3
-xs1 b1 samp vref vq sg13_lv_pmos w=1u l=0.5u ng=1
-xs2 b2 samp vref vq sg13_lv_pmos w=2u l=0.5u ng=2
-xs3 b3 samp vref vq sg13_lv_pmos w=4u l=0.5u ng=4
+* With the wells on the rail instead, the model bench at tt and the supply
+* bench at the fast corner stopped with "timestep too small" at a second
+* sample. 1/0.5 um a unit has two thirds of the old nMOS's channel charge,
+* 29 kOhm a unit at ss, 1.08 V, 0 C, so 15 ns with 0.5 pF.
+xs0 b0 samp vref vref sg13_lv_pmos w=3u l=0.5u ng=3
+xs1 b1 samp vref vref sg13_lv_pmos w=1u l=0.5u ng=1
+xs2 b2 samp vref vref sg13_lv_pmos w=2u l=0.5u ng=2
+xs3 b3 samp vref vref sg13_lv_pmos w=4u l=0.5u ng=4
 
 * transfer switches at vcmi (0.35 V)
 * 1/0.13 um a unit, 0.7 V of gate drive at the virtual ground; about 3 kOhm a
@@ -184,8 +186,8 @@ xx2 gn1 xf2 vdd vss inv4
 xx3 gn2 xf3 vdd vss inv4
 
 * C1 banks
-xbankp xp vref vgp sampp xf0 xf1 xf2 xf3 vq vss c1side
-xbankn xn vref vgn sampn xf0 xf1 xf2 xf3 vq vss c1side
+xbankp xp vref vgp sampp xf0 xf1 xf2 xf3 vss c1side
+xbankn xn vref vgn sampn xf0 xf1 xf2 xf3 vss c1side
 
 * C2, across the OTA
 xc2p outn vgp cap_cmim w=18.26u l=18.26u $ C2 = Cu sets G = 3 + code
