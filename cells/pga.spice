@@ -40,8 +40,12 @@ xbn sb sn vss vss sg13_lv_nmos w=1u l=1u ng=1
 x3 sb s vdd vss inv4
 
 * wire loads
+* The trip node crosses its threshold with a gain near 50, and with only 5 fF
+* on it and nothing on sb some runs stopped with "timestep too small" a few
+* ns before the second sample.
 xcw1 ramp vss cparasitic c=3f
-xcw2 sn vss cparasitic c=5f
+xcw2 sn vss cparasitic c=20f
+xcw3 sb vss cparasitic c=10f
 .ends sdelay
 
 * Inverter chain of about 1 ns

@@ -887,7 +887,7 @@ Deck                 Parameters
 ``integ_block``      VOS_INT, GBW_INT (loop crossover), GBW_AMP, I_LEAK, C_INT
 ``trim_block``       VOS_OTA (code 32), TRIM_STEP (codes 0 to 63), TRIM_HALF
 ``comparator_block`` VOS_CMP
-``pga_block``        A_OPEN, D_SAMPLE (a1 to ``sampp`` and a2 to ``sampn``), GAIN0 to GAIN7,
+``pga_block``        A_OPEN, D_SAMPLE (a1 to ``s1`` and a2 to ``s2``), GAIN0 to GAIN7,
                      VOUT_MAX
 ``channel``          the five held outputs of the transistor half
 ==================== ===================================================================

@@ -98,12 +98,12 @@ con outn 0 1p
 xcmp vdd 0 outp outn cmp_clk cmp comparator
 rcc 0 cmp_clk 1k
 
-.save v(outp) v(outn) v(a1) v(a2) v(xpga.sampp) v(xpga.sampn)
+.save v(outp) v(outn) v(a1) v(a2) v(xpga.s1) v(xpga.s2)
 .tran 2n {tend} 0 10n
 
-* sample delays of the first conversion, from each phase edge to its bottom plates opening
-.meas tran d_sample1 trig v(a1) val={vdd/2} td={tfirst-50n} rise=1 targ v(xpga.sampp) val={vdd/2} td={tfirst-50n} fall=1
-.meas tran d_sample2 trig v(a2) val={vdd/2} td={tfirst-50n} rise=1 targ v(xpga.sampn) val={vdd/2} td={tfirst-50n} fall=1
+* sample delays of the first conversion, from each phase edge to its delay cell
+.meas tran d_sample1 trig v(a1) val={vdd/2} td={tfirst-50n} rise=1 targ v(xpga.s1) val={vdd/2} td={tfirst-50n} rise=1
+.meas tran d_sample2 trig v(a2) val={vdd/2} td={tfirst-50n} rise=1 targ v(xpga.s2) val={vdd/2} td={tfirst-50n} rise=1
 
 .csparam tfirst={tfirst} tcyc={tcyc} thigh={thigh} dstep={dstep}
 .csparam tdecide1={trel1+topen} tdecide2={trel2+topen}
