@@ -30,7 +30,7 @@ xsink3 k2 gate k3 vss sg13_lv_nmos w=3u l=12u ng=1
 xsink4 k3 gate k4 vss sg13_lv_nmos w=3u l=12u ng=1
 xsink5 k4 gate k5 vss sg13_lv_nmos w=3u l=12u ng=1
 xsink6 k5 gate vss vss sg13_lv_nmos w=3u l=12u ng=1
-xcap ramp vss cap_cmim w=8u l=8u $ sets D to 211 ns at tt with the stack channel and the trip gates, adds 0.02 ns
+xcap ramp vss cap_cmim w=24u l=24u $ 0.86 pF, D of 300 ns at tt, since the integrator rings for about 300 ns after reset at the slow corner
 
 * trip inverter and buffers
 xtp1 sn ramp vdd vdd sg13_lv_pmos w=12u l=2u ng=4 $ 72 um2 with xtn1, threshold mismatch over the ramp's 2.8 V/us adds 0.15 ns
@@ -40,12 +40,13 @@ xbn sb sn vss vss sg13_lv_nmos w=1u l=1u ng=1
 x3 sb s vdd vss inv4
 
 * wire loads
-* The trip node crosses its threshold with a gain near 50, and with only 5 fF
-* on it and nothing on sb some runs stopped with "timestep too small" a few
-* ns before the second sample.
+* The trip node crosses its threshold with a gain near 50. With 5 or 20 fF on
+* it, runs stopped with "timestep too small" about 9 ns before the second
+* sample, at 10 ns steps. 100 fF, as the node's run to the next stage with
+* the drains of the trip inverter, let them pass.
 xcw1 ramp vss cparasitic c=3f
-xcw2 sn vss cparasitic c=20f
-xcw3 sb vss cparasitic c=10f
+xcw2 sn vss cparasitic c=100f
+xcw3 sb vss cparasitic c=30f
 .ends sdelay
 
 * Inverter chain of about 1 ns

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first build, and the first circuit once
-after it. The last section holds the faults that the model bench and the logic testbench found
-in the model and the logic. Each finding works a concrete
+after it. A later review of the complete channel asked whether it keeps its accuracy when its
+supply, its parts and its temperature move. The last section holds the faults that the model
+bench and the logic testbench found in the model and the logic. Each finding works a concrete
 case through the plan, and names its failing case, its severity, the
 fix in the design, and the run that covers it. Runs are ``signoff run signoff/arrayramp.toml``
 rows unless stated otherwise; a row that is still unmet is listed in ``signoff/pending`` with its
@@ -217,6 +218,76 @@ Review of the first circuit
      - A kit-transistor NOR and inverter do the OR.
      - ``cal``, every corner
 
+Review of supply, matching and leakage
+--------------------------------------
+
+The complete channel met every row with nothing around it moving. This review ran short
+simulations at one corner each with the supply, the sample delays' mismatch and the temperature
+moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - tt, 800 kOhm, gain 10, 4 us. A 10 mV supply step in mid-integration moved the held output
+       by -4.18 mV, -0.42 mV at the PGA input, and the supply reached the integrator output
+       with 0.048 V/V from 10 to 125 kHz, 0.16 at 1 MHz and 0.64 at 13.56 MHz. The selected
+       channel's nMOS switch gates at VDD coupled 0.4 pF into the summing node, and above
+       100 kHz the op-amp's pMOS output device followed VDD.
+     - the whole offset budget on a wirelessly powered supply
+     - Every switch on the summing network is a pMOS whose off level and well are a quiet rail
+       (``quiet_rail``, a PTAT reference with a follower) and whose on level is vss. The reset
+       switch is an nMOS off at vss. The op-amp has a folded-cascode first stage into an nMOS
+       output stage whose load gate follows VDD, with filtered bias inputs. The PGA's
+       bottom-plate sampling switches are pMOS on at vss and off at the rail.
+     - ``supply`` (rows supply_step and supply_ripple), every corner; ``supply_ac``; ``make
+       supply`` (``records/supply.txt``)
+   * - S2
+     - tt, 8 samples, code held. The residual at the calibrated code moved by up to 0.163 mV at
+       the OTA input between 1.08 and 1.32 V, about 0.22 mV at the PGA input, on top of the
+       0.27 to 0.36 mV left by the calibration.
+     - breaks offset_cal after a supply change
+     - The folding sinks were under their VDSAT, so the boosters' mismatch followed the supply,
+       and ``vcmi`` stood on VDD. A longer level device saturates the sinks and ``vcmi`` stands
+       on ground.
+     - ``make cal-supply`` (``records/cal_supply.txt``), slow and fast, 8 samples, both ways
+   * - S3
+     - 30 samples of the two sample delay cells at tt gave sigma(D2 - D1) = 7.4 ns from the
+       1/4 um sink at 0.5 uA, a gain error of 1.9 % sigma at 20 kOhm and 0.4 us.
+     - gain error at short T_INT
+     - The ramp is discharged by a 3/72 um stack gated at VDD with a 72 um2 trip inverter,
+       0.26 ns sigma.
+     - ``delay`` (row delay_match, 30 samples at tt)
+   * - S4
+     - The model bench read 5.7 nA of summing-node leakage at the fast corner, which reads
+       800 kOhm 4.6 % low and moves with temperature.
+     - gain error over temperature
+     - It was gate tunnelling of the selected channel's nMOS force and sense switches. The pMOS
+       switches of S1 at L = 0.2 um tunnel about six times less for their area.
+     - ``model`` (I_LEAK), every corner
+   * - S5
+     - The read time of 1 us after ``intg`` falls left 1.85 mV at the slow corner, 0.4 us at
+       20 kOhm and gain 3 gave 0.634 V at the fast corner, the integrator bent above 0.9 V at
+       20 kOhm at the slow corner, and the OTA's folding sinks sat under their VDSAT.
+     - misleads the host
+     - The convert bench prints the time from the fall of ``intg`` to the end of settling at
+       every corner, and the datasheet states the read time from it. The recommended T_INT at
+       20 kOhm and gain 3 is at most 0.35 us, which the convert bench uses. The new op-amp's
+       gain stays within 6 dB to 0.95 V at 1.08 V. The sinks are saturated (S2).
+     - ``convert`` (read_ns), every corner
+   * - S6
+     - The calibration record and the logic testbenches used the model's round defaults, and
+       A_OPEN, VOS_CMP and VOUT_MAX came from no block run.
+     - leaves the corners out of the logic's checks
+     - See M3 to M5.
+     - ``logic``, ``model``, ``make calibration``
+
 Model and logic
 ---------------
 
@@ -233,7 +304,8 @@ Model and logic
      - The first model read 0.55 % of span at typical against the transistors, its slope 0.36 %
        too steep, and its ramp 4.9 % fast at the fast corner. The integrator op-amp needs an
        input of S/(2 pi GBW) while its output ramps at S, which acts as about 1.2 kOhm in series
-       with the sensor, and 5.7 nA of junction leakage leaves the summing node at 85 C.
+       with the sensor, and 5.7 nA leaves the summing node at 85 C (gate tunnelling of the
+       selected channel's nMOS switches, see S4).
      - model_agree without margin
      - The model has the op-amp's gain-bandwidth product (GBW_AMP) and the summing-node leakage
        (I_LEAK) as parameters, both from the integrator's block run at each corner.
@@ -265,7 +337,8 @@ Model and logic
        while the offset at the slow corner was still settling, so TRIM_HALF read 0.013 mV
        against a 0.216 mV step.
      - corrupts the slow corner's parameters
-     - Every window of the trim block starts 2 us later, and TRIM_HALF reads 0.108 mV.
+     - The trim block starts its CMFB clock at 4 us and reads every window from 7 us, as the
+       trim bench does, and TRIM_HALF reads 0.109 mV against a 0.218 mV step.
      - ``model``, slow corner
    * - L1
      - A host that keeps rst low across cal_done and raises it within the next 500 ns. The logic

@@ -3,7 +3,7 @@ arrayramp channel blocks in conversion, five sensors 350 k to 800 k, 6 us, gain 
 * The model bench puts the corner's header, the sign-off cells and the
 * project's own sub-blocks in front of this deck.
 
-.param tstart=6u tint=6u treset=0.6u thold=0.8u tsel=0.25u
+.param tstart=6u tint=6u treset=0.6u thold=1.2u tsel=0.25u
 .param tconv={treset+tint+thold}
 .param tend={tstart+5*tconv}
 
