@@ -131,7 +131,8 @@ supply: deps rtl extracted
 	mkdir -p records
 	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at step_at=0,0.5,1 -j 2 --out $(BUILD)/supply_step | tee $(BUILD)/supply_step.txt
 	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at frq=100k,1meg,13.56meg --at phase=0,1.5708,3.1416,4.7124 -j 2 --out $(BUILD)/supply_ripple | tee $(BUILD)/supply_ripple.txt
-	$(PYTHON) scripts/record.py --title "supply steps and ripple, every corner (make supply)" $(BUILD)/supply_step.txt $(BUILD)/supply_ripple.txt > records/supply.txt
+	signoff sim signoff/arrayramp.toml supply_ac --corner tt,slow,fast -j 2 --out $(BUILD)/supply_ac | tee $(BUILD)/supply_ac.txt
+	$(PYTHON) scripts/record.py --title "supply steps and ripple, and the supply's transfer to the integrator, every corner (make supply)" $(BUILD)/supply_step.txt $(BUILD)/supply_ripple.txt $(BUILD)/supply_ac.txt > records/supply.txt
 
 # the PGA holding its output for 100 us after the settle bench's step, slow and fast
 hold: deps rtl extracted

@@ -109,6 +109,14 @@ xhold vdd 0 loop_case a1_level=1 a2_level=1 pshort_level=1
 * calibration, open-loop phase: ties on, C2 across, output short off
 xcal vdd 0 loop_case a1_level=0 a2_level=0 pshort_level=0
 
+* start the bias cells of both copies near their operating point
+* Each copy alone finds its operating point by source stepping, but the two
+* together failed at tt with the quiet rail in the PGA (loop bench, extracted
+* ota_core). The hint is released once the solution is found, so it does not
+* change the operating point.
+.nodeset v(xhold.xbias.vbn)=0.2 v(xcal.xbias.vbn)=0.2
+.nodeset v(xhold.xbias.vbp)=0.72 v(xcal.xbias.vbp)=0.72
+
 * save the probed nodes and break currents
 .save v(xhold.vgp) v(xhold.vgn) v(xhold.ainp) v(xhold.ainn)
 .save v(xhold.cmfb) v(xhold.cmctl)

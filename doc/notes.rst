@@ -68,6 +68,24 @@ Integrator loop gain read a false crossing
    Both benches now combine a voltage and a current injection at that break, as the loop bench
    does for the PGA, and take the last crossing of the combined loop gain.
 
+Hold loop at 50 degrees with the new op-amp
+   With the folded-cascode op-amp (see the op-amp entries) and the pMOS hold switch, the integ
+   bench's hold state crossed at 56 MHz with 49.8 degrees at the fast corner. In hold the op-amp
+   follows itself through C_INT, and the zero resistor leaves a gain of about gm1 Rz above the
+   Miller pole, so the loop crosses where only parasitic poles roll it off. The reset
+   capacitance switched in during hold as well gave 53.9 degrees; a larger hold switch gave 2
+   degrees more. 1 pF at the op-amp input, behind the hold and sense switches, gives 61.1 degrees
+   in hold and costs the integrate state about 2 degrees (59.4 degrees at slow, integ bench).
+
+Supply reached the samples through the bottom-plate switches
+   With the new op-amp the supply bench at tt still read up to 0.31 mV at the PGA input for
+   20 mV of 13.56 MHz ripple over four phases. With the two bottom-plate drivers on an ideal
+   quiet source the worst phase fell to 0.18 mV: the nMOS sampling switches kept a channel
+   charge that followed VDD at each bank's sample. They are now pMOS, on at vss and off at the
+   quiet rail, so the charge follows vref instead. Their wells first sat on the rail, and the
+   model bench at tt and the supply bench at the fast corner then stopped with "timestep too
+   small" at a second sample. With the wells at vref they pass.
+
 Quiet rail referred through a second mirror
    The first rail copied the bias current through its own nMOS and pMOS mirrors into the
    reference resistor, and its level moved 0.18 V/V with the supply at 100 kHz (rail bench, tt).
@@ -463,6 +481,21 @@ Sample delays mismatched by 7.5 ns sigma
    tt. The convert bench at tt (no mismatch) reads channel 0 (20 kOhm, 0.4 us) 5.53 % low,
    against 5.26 % for the old cells in the same kind of run, since their 1.09 ns of extra
    integration time had made up 0.27 % of its error.
+
+Integrator still ringing at the first sample
+   With the new op-amp and the 211 ns delays, the model bench read 0.89 % of span at the slow
+   corner and 0.74 % at fast, against 0.24 % at tt, as a nearly constant offset of 2.3 mV at the
+   output. The integrator output, fitted to its ramp, was still 0.57 mV above the line 200 ns
+   after reset at slow and rang through zero near 270 ns, so the first sample caught part of the
+   reset transient that the second does not see. A 0.86 pF ramp capacitor sets D to 300 ns at
+   tt, 313 ns at slow and 343 ns at fast (delay bench), and the model bench then reads 0.39 % at
+   slow and 0.15 % at fast. sigma(D2 - D1) is 0.39 ns over 30 samples at tt.
+
+Sample delay follows the supply
+   The stack's gate is at VDD, so D falls by 0.157 ns for each millivolt of supply (delay bench,
+   fast corner, 1.31 to 1.33 V). A 10 mV step between the samples shortens T_INT by about
+   1.6 ns, 0.04 % at 4 us, which is about half of the supply step's error at the fast corner
+   with the first delay cells.
 
 Logic
 -----
