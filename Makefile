@@ -72,19 +72,21 @@ flow:
 	$${PYTHON_EXE:-$(PYTHON)} flow/draw_layout.py $(BUILD)/flow/results/ihp-sg13g2/arrayramp_ctrl/base/6_final.gds doc/ctrl_layout.png
 
 # Long runs outside CI. Each writes its summary into records/, which is committed.
+# JOBS simulations run side by side, one ngspice thread each (make JOBS=8 supply).
+JOBS ?= 2
 
 # calibration bench, 30 mismatch samples at the fast corner
 cal30: deps rtl extracted
 	mkdir -p records
-	signoff sim signoff/arrayramp.toml cal --corner fast --samples 30 --out $(BUILD)/cal30 | tee $(BUILD)/cal30.txt
+	signoff sim signoff/arrayramp.toml cal --corner fast --samples 30 -j $(JOBS) --out $(BUILD)/cal30 | tee $(BUILD)/cal30.txt
 	$(PYTHON) scripts/record.py --title "cal, 30 samples at the fast corner (make cal30)" $(BUILD)/cal30.txt > records/cal30.txt
 
 # calibration at one end of the supply range and conversion at the other, both
 # ways, 8 mismatch samples at the slow and fast corners
 cal-supply: deps rtl extracted
 	mkdir -p records
-	signoff sim signoff/arrayramp.toml cal_supply --corner slow,fast --samples 8 --at vdd=1.08 --at vdd_convert=1.32 -j 2 --out $(BUILD)/cal_supply_up | tee $(BUILD)/cal_supply_up.txt
-	signoff sim signoff/arrayramp.toml cal_supply --corner slow,fast --samples 8 --at vdd=1.32 --at vdd_convert=1.08 -j 2 --out $(BUILD)/cal_supply_down | tee $(BUILD)/cal_supply_down.txt
+	signoff sim signoff/arrayramp.toml cal_supply --corner slow,fast --samples 8 --at vdd=1.08 --at vdd_convert=1.32 -j $(JOBS) --out $(BUILD)/cal_supply_up | tee $(BUILD)/cal_supply_up.txt
+	signoff sim signoff/arrayramp.toml cal_supply --corner slow,fast --samples 8 --at vdd=1.32 --at vdd_convert=1.08 -j $(JOBS) --out $(BUILD)/cal_supply_down | tee $(BUILD)/cal_supply_down.txt
 	$(PYTHON) scripts/record.py --title "cal_supply, calibrated at one supply and converted at the other, 8 samples at the slow and fast corners (make cal-supply)" $(BUILD)/cal_supply_up.txt $(BUILD)/cal_supply_down.txt > records/cal_supply.txt
 
 # offset benches on two more draws of the mismatch samples, at the slow and fast corners
@@ -92,7 +94,7 @@ SEEDS := 1 2
 seeds: deps rtl extracted
 	mkdir -p records
 	for seed in $(SEEDS); do \
-	  signoff sim signoff/arrayramp.toml cal trim --corner slow,fast --seed $$seed --out $(BUILD)/seed$$seed | tee $(BUILD)/seed$$seed.txt; \
+	  signoff sim signoff/arrayramp.toml cal trim --corner slow,fast --seed $$seed -j $(JOBS) --out $(BUILD)/seed$$seed | tee $(BUILD)/seed$$seed.txt; \
 	done
 	$(PYTHON) scripts/record.py --title "cal and trim, seeds $(SEEDS), slow and fast corners (make seeds)" $(foreach seed,$(SEEDS),$(BUILD)/seed$(seed).txt) > records/seeds.txt
 
@@ -100,14 +102,14 @@ seeds: deps rtl extracted
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
 crossings: deps rtl extracted
 	mkdir -p records
-	signoff sim sweeps/crossings.toml startup integ comparator trim settle loop cal delay --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
+	signoff sim sweeps/crossings.toml startup integ comparator trim settle loop cal delay --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.txt
 	$(PYTHON) scripts/record.py --title "block benches at the crossings (make crossings)" $(BUILD)/crossings.txt > records/crossings.txt
 
 # model parameters of each corner for the logic testbenches, from the model
 # bench's block runs, into model/params and records/model_params.txt
 model-params: deps extracted
 	mkdir -p records
-	signoff sim signoff/arrayramp.toml model --corner tt,slow,fast -j 2 --out $(BUILD)/model-params | tee $(BUILD)/model-params.txt
+	signoff sim signoff/arrayramp.toml model --corner tt,slow,fast -j $(JOBS) --out $(BUILD)/model-params | tee $(BUILD)/model-params.txt
 	$(PYTHON) model/write_params.py --run $(BUILD)/model-params --out model/params tt slow fast
 	$(PYTHON) scripts/record.py --title "model bench at every corner (make model-params)" $(BUILD)/model-params.txt > records/model_params.txt
 
@@ -122,20 +124,20 @@ calibration:
 .PHONY: linearity
 linearity: deps extracted
 	mkdir -p records
-	signoff sim signoff/arrayramp.toml model --corner tt -j 2 --out $(BUILD)/linearity | tee $(BUILD)/linearity.txt
+	signoff sim signoff/arrayramp.toml model --corner tt -j $(JOBS) --out $(BUILD)/linearity | tee $(BUILD)/linearity.txt
 	$(PYTHON) model/linearity.py --params $(BUILD)/linearity/spec/model/tt/model_params.svh --transcript $(BUILD)/linearity.txt --build $(BUILD)/linearity/model --out records/linearity.txt
 
 # supply steps at the start, middle and end of integration and ripple at
 # three frequencies and four phases, at every corner
 supply: deps rtl extracted
 	mkdir -p records
-	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at step_at=0,0.5,1 -j 2 --out $(BUILD)/supply_step | tee $(BUILD)/supply_step.txt
-	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at frq=100k,1meg,13.56meg --at phase=0,1.5708,3.1416,4.7124 -j 2 --out $(BUILD)/supply_ripple | tee $(BUILD)/supply_ripple.txt
-	signoff sim signoff/arrayramp.toml supply_ac --corner tt,slow,fast -j 2 --out $(BUILD)/supply_ac | tee $(BUILD)/supply_ac.txt
+	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at step_at=0,0.5,1 -j $(JOBS) --out $(BUILD)/supply_step | tee $(BUILD)/supply_step.txt
+	signoff sim signoff/arrayramp.toml supply --corner tt,slow,fast --at frq=100k,1meg,13.56meg --at phase=0,1.5708,3.1416,4.7124 -j $(JOBS) --out $(BUILD)/supply_ripple | tee $(BUILD)/supply_ripple.txt
+	signoff sim signoff/arrayramp.toml supply_ac --corner tt,slow,fast -j $(JOBS) --out $(BUILD)/supply_ac | tee $(BUILD)/supply_ac.txt
 	$(PYTHON) scripts/record.py --title "supply steps and ripple, and the supply's transfer to the integrator, every corner (make supply)" $(BUILD)/supply_step.txt $(BUILD)/supply_ripple.txt $(BUILD)/supply_ac.txt > records/supply.txt
 
 # the PGA holding its output for 100 us after the settle bench's step, slow and fast
 hold: deps rtl extracted
 	mkdir -p records
-	signoff sim signoff/arrayramp.toml settle --corner slow,fast --at thold=106u -j 2 --out $(BUILD)/hold | tee $(BUILD)/hold.txt
+	signoff sim signoff/arrayramp.toml settle --corner slow,fast --at thold=106u -j $(JOBS) --out $(BUILD)/hold | tee $(BUILD)/hold.txt
 	$(PYTHON) scripts/record.py --title "held output over 100 us, slow and fast corners (make hold)" $(BUILD)/hold.txt > records/hold.txt

@@ -30,7 +30,7 @@ xsink3 k2 gate k3 vss sg13_lv_nmos w=3u l=12u ng=1
 xsink4 k3 gate k4 vss sg13_lv_nmos w=3u l=12u ng=1
 xsink5 k4 gate k5 vss sg13_lv_nmos w=3u l=12u ng=1
 xsink6 k5 gate vss vss sg13_lv_nmos w=3u l=12u ng=1
-xcap ramp vss cap_cmim w=24u l=24u $ 0.86 pF, D of 300 ns at tt, since the integrator rings for about 300 ns after reset at the slow corner
+xcap ramp vss cap_cmim w=24u l=24u $ 0.86 pF, D of 300 ns at tt; the integrator still rings 0.5 mV off its ramp there, and a longer D costs its swing at 20 k (notes)
 
 * trip inverter and buffers
 xtp1 sn ramp vdd vdd sg13_lv_pmos w=12u l=2u ng=4 $ 72 um2 with xtn1, threshold mismatch over the ramp's 2.8 V/us adds 0.15 ns

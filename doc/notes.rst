@@ -636,6 +636,16 @@ Timestep too small on other draws of the samples
    of seed 2, with 20 ns steps across the second sample, stopped at 64.15 us (fast, sample
    20004), which is the failure that brought the 10 ns step into cal.
 
+Loop bench found no operating point at tt
+   With the quiet rail in the PGA, the CI run of commit 4c4626e stopped the ``loop`` bench of
+   ``ota_core`` at tt with "Transient op failed, timestep too small" after 8 minutes of source
+   stepping, while slow and fast passed. The bench holds two frozen copies of the PGA with their
+   own bias and rail, and each copy alone found its operating point by source stepping in under
+   a minute, but the two together did not, nor with gmin stepping, more source steps or more
+   iterations. Nodesets on the two bias voltages of each copy's bias cell (0.2 V and 0.72 V)
+   let source stepping finish at every corner, and the loop gains are those of the copies run
+   alone (pm_diff 87.8 to 93.5 degrees, pm_cm 85.7 to 86.1 degrees, extracted ota_core).
+
 Crossings
    Each block's shortest bench (startup, integ, comparator, trim, settle, loop and cal without
    mismatch) was run once at four crossings of the ranges: ss at 0 C and 1.32 V, ff at 85 C and
@@ -813,8 +823,8 @@ run it alone with ``signoff sim signoff/arrayramp.toml logic``.
      - Reset outputs at once, the model's output and integrator at their reset level, a new
        search with rst held high, and no conversion before a new rise of rst.
 
-On the clean logic and model the testbench prints ``failures = 104``, so logic_bench stays open
-for the two misses below. With both fixed in copies it prints ``failures = 0``.
+Before the two fixes below, the testbench printed ``failures = 104`` on the clean logic and
+model. With both fixed it prints ``failures = 0``, and logic_bench is met.
 
 A rise of rst in the first clock cycle after cal_done was lost
    The logic started to look for rst low at the first clock edge after cal_done. If rst was low

@@ -241,6 +241,9 @@ def parameter_figures(params, delays):
     figures["param_a_open"] = params["A_OPEN"]
     figures["param_vos_cmp_mv"] = params["VOS_CMP"] * 1e3
     figures["param_vout_max_v"] = params["VOUT_MAX"]
+    # the size of the summing-node leakage, for the row leakage (either sign
+    # reads the sensor current wrong)
+    figures["leak_pa"] = abs(params["I_LEAK"]) * 1e12
     return figures
 
 

@@ -2,7 +2,7 @@ arrayramp PGA for the model: open-loop gain in calibration, sample delays, close
 
 .param tsup=1u trel1=3.5u topen=6.5u tshort=1u dstep=0.2m
 .param trel2={trel1+topen+tshort} tclk3={trel2+topen}
-.param tfirst={tclk3+tshort+0.5u} tcyc=2.35u thigh=2.05u tsamp=0.6u tstep=0.38u
+.param tfirst={tclk3+tshort+0.5u} tcyc=2.55u thigh=2.25u tsamp=0.7u tstep=0.5u
 .param tend={tfirst+11*tcyc}
 
 * input step of each code, for about 0.45 V at the output
@@ -21,7 +21,10 @@ rdref dref 0 1
 
 * Input at 0.6 V for the first sample, then one step of dv between the
 * samples, back to 0.6 V in the next reset. Each conversion has its own
-* source in the chain.
+* source in the chain. The step starts 0.5 us after a1 rises, after the
+* first sample (D is 343 ns at fast and about 380 ns at 85 C and 1.08 V),
+* and ends 50 ns before a2 rises; the output is read about 1.2 us after the
+* second sample.
 vin0 in0 0 pwl(0 0 {tsup} 0.6)
 vstep0 in1 in0 pulse(0 {dv0} {tfirst+0*tcyc+tstep} 150n 150n {thigh-tstep-0.15u} {10*tend})
 vstep1 in2 in1 pulse(0 {dv1} {tfirst+1*tcyc+tstep} 150n 150n {thigh-tstep-0.15u} {10*tend})

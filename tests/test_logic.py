@@ -268,7 +268,9 @@ def test_benches_catch_planted_error(tmp_path, clean_channel, name):
         caught.add("search")
 
     # The channel bench catches an error when a case misses more checks at a
-    # corner than on the clean logic, which may have listed misses of its own.
+    # corner than on the clean logic. The clean logic misses none (logic_bench
+    # is met); its counts are still taken, so that a check that it would miss
+    # later is not taken for a catch.
     done = run_script("logic_bench.py", tmp_path, "--rtl", rtl)
     assert done.returncode == 0, done.stderr
     clean = missed_cases(clean_channel)
