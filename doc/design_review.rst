@@ -58,7 +58,10 @@ First review
        5 sigma at 0 C breaks the step at 85 C.
      - degrades offset_cal and trim_cover
      - Step at most 0.35 mV at 85 C and half-span at least 5 sigma at 0 C.
-     - ``trim`` at every corner with 30 samples; ``cal`` at the fast corner
+     - ``trim`` prints the mid-scale step at every corner with 30 samples, but no row bounds it:
+       at the fast corner it reaches 0.380 mV (validation run of commit 4c4626e), above the
+       0.35 mV aimed at. The residual that the step leaves is bounded by offset_cal (``cal`` at
+       every corner) and trim_cover bounds the half-span.
    * - R6
      - The comparator's offset was referred with A0 = 2000, but the open loop reaches only about
        600 in 13 cycles, and C2 feeding back through the virtual-ground ties lowers it further.
@@ -106,7 +109,8 @@ First review
        capacitor still gives 0.88 mV.
      - degrades the stretch row
      - Noise budget corrected to about 0.8 mV, remedy withdrawn, the stretch row stays printed as
-       unmet.
+       unmet. The noise bench now reads 1.63 to 2.04 mV, of which the sampled kT/C is 0.39 to
+       0.50 mV; the floor and the budget are the work of the open issue on output noise.
      - ``noise``
    * - R13
      - ``rst_n`` released before the bias has settled, so the search ends near 58 us.
@@ -261,16 +265,18 @@ moved.
      - 30 samples of the two sample delay cells at tt gave sigma(D2 - D1) = 7.4 ns from the
        1/4 um sink at 0.5 uA, a gain error of 1.9 % sigma at 20 kOhm and 0.4 us.
      - gain error at short T_INT
-     - The ramp is discharged by a 3/72 um stack gated at VDD with a 72 um2 trip inverter,
-       0.26 ns sigma.
+     - The ramp is discharged by a 3/72 um stack gated at VDD into a 0.86 pF ramp capacitor,
+       with a 72 um2 trip inverter: D = 300 ns at tt and sigma(D2 - D1) = 0.39 ns, a gain error
+       of 0.39 ns / T_INT sigma (0.11 % at 0.35 us).
      - ``delay`` (row delay_match, 30 samples at tt)
    * - S4
      - The model bench read 5.7 nA of summing-node leakage at the fast corner, which reads
        800 kOhm 4.6 % low and moves with temperature.
      - gain error over temperature
      - It was gate tunnelling of the selected channel's nMOS force and sense switches. The pMOS
-       switches of S1 at L = 0.2 um tunnel about six times less for their area.
-     - ``model`` (I_LEAK), every corner
+       switches of S1 at L = 0.2 um tunnel about six times less for their area. I_LEAK is now
+       -55 pA (tt), -17 pA (slow) and 0.25 to 0.31 nA (fast).
+     - ``model`` (row leakage, at most 0.6 nA, every corner)
    * - S5
      - The read time of 1 us after ``intg`` falls left 1.85 mV at the slow corner, 0.4 us at
        20 kOhm and gain 3 gave 0.634 V at the fast corner, the integrator bent above 0.9 V at
@@ -283,10 +289,32 @@ moved.
      - ``convert`` (read_ns), every corner
    * - S6
      - The calibration record and the logic testbenches used the model's round defaults, and
-       A_OPEN, VOS_CMP and VOUT_MAX came from no block run.
+       A_OPEN, VOS_CMP and VOUT_MAX came from no block run. The half unit read 0.40 of a step at
+       the slow corner. ``scripts/rules.py`` called two arms of one polygon no case, yet a U of
+       Metal2 with arms 0.2 um apart failed. The flow bench printed its slew, capacitance and
+       fanout violators only as a debug line.
      - leaves the corners out of the logic's checks
-     - See M3 to M5.
-     - ``logic``, ``model``, ``make calibration``
+     - See M3 to M5 for the model. The half unit is 0.50 of a step once the trim bench reads it
+       after the references settle (design notes). The rule script's comment says that it reads
+       such a notch as two lines, stricter than the kit's deck, with known-answer tests. The
+       violators are printed figures.
+     - ``logic``, ``model``, ``make calibration``, ``tests/test_rules.py``, ``flow``
+   * - S7
+     - Found while closing this review: the integrator rings after its reset opens and is 0.5 mV
+       off its ramp at the first sample (D = 300 ns, tt), a fixed loss of 0.5 mV of every
+       integrator step; model_agree reads 0.58 % of span at tt.
+     - 1 % of the smallest step
+     - Open. A D of 470 ns removes it but takes the integrator past its swing at 20 kOhm; the
+       reset transient is to be mended with the integrator op-amp (``signoff/pending``).
+     - ``model`` (model_agree)
+   * - S8
+     - Found while closing this review: ``make crossings`` gives integ_pm 52.9 degrees in the
+       integrate state at 800 kOhm with ss transistors and bcs passives (0 C, 1.08 V), a
+       crossing outside the specification's corners, where the slow corner gives 59.4 degrees.
+     - margin at a crossing
+     - Open, with the op-amp's compensation in the issue on output noise
+       (``signoff/pending``).
+     - ``make crossings`` (records/crossings.txt)
 
 Model and logic
 ---------------

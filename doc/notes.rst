@@ -183,7 +183,7 @@ Supply ripple reached the integrator output
    kOhm). model_agree is 0.54 % of span at tt, 0.54 % at slow and 0.66 % at fast (model bench,
    extracted ota_core with the rest schematic), and the parameters of the datasheet's model table
    change with it (VOS_INT 30, 27 and 63 uV, GBW_INT and GBW_AMP as above). The datasheet and
-   README still give the figures of the last CI run, which had the first op-amp.
+   README now give the figures of the CI run with this op-amp and the later changes.
 
 Open-loop gain of 70 dB or less with a plain mirror
    With a plain nMOS mirror under n1 the first stage gain was the mirror's gm/gds, 24 to 30 at any
@@ -289,21 +289,22 @@ Calibrated offset moved with the supply
    The cal_supply bench calibrates at one supply, converts once, moves the supply to the other end
    of the range over 5 us and converts again. ``make cal-supply`` runs it both ways at the slow and
    fast corners with 8 samples (records/cal_supply.txt, extracted ota_core, the other blocks
-   schematic). The figures are input-referred at gain 3.
+   schematic). The figures are input-referred at gain 3. The first run of it, with this OTA but
+   before the quiet rail and the pMOS sampling switches, gave at most 0.359 mV after the move and
+   shifts of at most 0.063 mV. The run of commit 7180332, with the channel as it stands, gives:
 
    ======================== ================== ================== ====================
    Corner, supply           Worst before move  Worst after move   Shift
    ======================== ================== ================== ====================
-   slow, 1.08 to 1.32 V     0.196 mV           0.190 mV           -0.062 to 0.018 mV
-   fast, 1.08 to 1.32 V     0.314 mV           0.359 mV           -0.057 to 0.045 mV
-   slow, 1.32 to 1.08 V     0.189 mV           0.245 mV           -0.033 to 0.063 mV
-   fast, 1.32 to 1.08 V     0.349 mV           0.319 mV           -0.030 to 0.047 mV
+   slow, 1.08 to 1.32 V     0.167 mV           0.150 mV           -0.063 to 0.098 mV
+   fast, 1.08 to 1.32 V     0.261 mV           0.341 mV           -0.080 to 0.019 mV
+   slow, 1.32 to 1.08 V     0.151 mV           0.167 mV           -0.097 to 0.064 mV
+   fast, 1.32 to 1.08 V     0.342 mV           0.260 mV           -0.019 to 0.081 mV
    ======================== ================== ================== ====================
 
-   Every sample stays under the specification's 0.5 mV after the move. The 0.35 mV aimed at for
-   margin is missed by sample 7 at the fast corner, calibrated at 1.08 V, which reads 0.314 mV
-   before the move and 0.359 mV after it. Its residual at the calibration supply is already near
-   the aim, so the move adds only 0.045 mV.
+   Every sample stays under the specification's 0.5 mV after the move, and under the 0.35 mV
+   aimed at for margin. The shifts are larger than in the first run, up to 0.098 mV; the cause
+   was not taken apart.
 
    The cal bench with 8 samples a corner (extracted ota_core, the other blocks schematic) now gives
    at most 0.247 mV (typical), 0.194 mV (slow) and 0.354 mV (fast, sample 7, again just above the
@@ -410,14 +411,15 @@ Offset after calibration up to 0.36 mV at the fast corner
    has 35 unit fingers instead of 31, 11 % less step. The same two draws then gave 0.234 mV
    (seed 0) and 0.256 mV (seed 1) at the fast corner (cal bench, schematic).
 
-   With ota_core extracted and the benches as they stand, the sign-off draw gives at most
-   0.270 mV (slow), seed 1 gives 0.242 mV (fast) and seed 2 gives 0.206 mV (slow), all under the
-   0.35 mV wanted at every corner (``make seeds``, records/seeds.txt). Thirty samples at the fast
-   corner (``make cal30``, records/cal30.txt) give 0.359 mV at worst, in sample 10, and 0.331 mV
-   next, so one sample of 30 lies above 0.35 mV and none above the specification's 0.5 mV.
-   Sample 10 starts 0.48 mV from balance, which puts its searched code next to the DAC's
-   mid-scale carry, where the step is widest. That step error is not mended, and the 0.35 mV
-   aim is not met by 1 of these 30 samples.
+   With ota_core extracted and the benches of that time, the sign-off draw gave at most 0.270 mV
+   (slow), seed 1 0.242 mV (fast) and seed 2 0.206 mV (slow), and 30 samples at the fast corner
+   (``make cal30``) 0.359 mV at worst, in sample 10, whose searched code lay next to the DAC's
+   mid-scale carry, where the step is widest. That step error is not mended. With the channel of
+   commit 7180332 (the later OTA, the quiet rail and the pMOS sampling switches) the sign-off
+   draw gives 0.344 mV (fast, sample 7), seed 1 0.215 mV (fast) and seed 2 0.208 mV (fast)
+   (``make seeds``, records/seeds.txt), and the 30 samples at the fast corner 0.344 mV at worst,
+   again sample 7 (records/cal30.txt), so none of them now lies above the 0.35 mV aimed at for
+   margin, with 6 uV to spare.
 
 Sample delays mismatched by 7.5 ns sigma
    The difference D2 - D1 of the two sample delays adds to the integration time, so it is a gain
@@ -496,6 +498,39 @@ Sample delay follows the supply
    fast corner, 1.31 to 1.33 V). A 10 mV step between the samples shortens T_INT by about
    1.6 ns, 0.04 % at 4 us, which is about half of the supply step's error at the fast corner
    with the first delay cells.
+
+Integrator rings into the first sample
+   The validation run of commit 4c4626e (with the loop bench's nodesets, extracted ota_core, the
+   rest schematic) met every row, but model_agree read 0.58 % of span at tt, against 0.42 % at
+   slow and 0.15 % at fast, as a nearly constant 1.5 mV between the transistors and the model at
+   every point (0.2267 against 0.2252 V at 800 kOhm). A scratch run of the model's channel deck at
+   tt, with the integrator output fitted to its ramp from 1 to 5.5 us after the reset opens,
+   puts the integrator 2.2 mV below its ramp as the reset opens, 3.5 mV above it 100 ns later,
+   0.5 mV below it from 250 to 300 ns and within 0.05 mV from 350 ns on. The first sample, D =
+   300 ns after the fall of rst, catches that 0.5 mV, and the second does not, so 0.5 mV of every
+   integrator step is lost, 1 % of the smallest 50 mV step. The size of the first kick fits the
+   reset switch's channel charge (about 20 fC into C_INT); that and the op-amp leaving its reset
+   mode at the same edge were not taken apart.
+
+   Longer delays, by the ramp capacitor of the delay cells (model and delay benches, no mismatch):
+
+   ================= ====================== ========================================
+   Capacitor         D at tt, slow, fast    Transistors less model at 800 kOhm
+   ================= ====================== ========================================
+   24 x 24 um (kept) 300, 313, 343 ns       +1.49 mV tt; model_agree 0.58, 0.42, 0.15 %
+   30 x 30 um        354, 377, 396 ns       +0.61 mV tt, +0.86 mV slow
+   40 x 40 um        470, 514, 510 ns       -0.22 mV tt, +0.25 mV slow; model_agree 0.05 to 0.26 %
+   ================= ====================== ========================================
+
+   The 40 um capacitor removes the error, but the integrator runs on through D after the fall of
+   intg, so its output at the second sample is S (T_INT + D) above its start. At 20 kOhm (S = 0.5
+   V/us) and T_INT = 0.35 us, D = 470 ns takes it to about 1.01 V at tt, past the swing where
+   its gain holds (about 0.95 V), and T_INT would have to fall to about 0.2 us, where the
+   delays' mismatch weighs twice as much. The 24 um capacitor is kept, and the error stands in
+   ``signoff/pending`` (first_sample_ringing) until the reset transient itself is mended with
+   the integrator op-amp. The model's PGA block now steps its input 0.5 us after a1 instead of
+   0.38 us: with the 30 um capacitor the step came before the first sample at the fast corner
+   and read GAIN0 as 2.83.
 
 Logic
 -----
@@ -647,57 +682,45 @@ Loop bench found no operating point at tt
    alone (pm_diff 87.8 to 93.5 degrees, pm_cm 85.7 to 86.1 degrees, extracted ota_core).
 
 Crossings
-   Each block's shortest bench (startup, integ, comparator, trim, settle, loop and cal without
-   mismatch) was run once at four crossings of the ranges: ss at 0 C and 1.32 V, ff at 85 C and
-   1.08 V, ss transistors with bcs passives and ff transistors with wcs passives (``make
-   crossings``, records/crossings.txt, ota_core extracted, the rest schematic). Every block
-   works and every row is met there. The smallest margins are integ_pm at 59.2 degrees (ss with
-   bcs passives, where the pad pole moves toward the crossover), settling at 699 ns (ss, 0 C,
-   1.32 V) and startup at 1.75 us (ss with bcs passives, 1 us ramp). Offset after calibration
-   without mismatch is 0.14 to 0.19 mV, and cal_done comes at 48.0 us. No case needed a mend,
-   so no crossing is a row of its own.
+   Each block's shortest bench (startup, integ, comparator, trim, settle, loop, cal without
+   mismatch and delay) runs once at four crossings of the ranges: ss at 0 C and 1.32 V, ff at
+   85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives
+   (``make crossings``, records/crossings.txt, ota_core extracted, the rest schematic). With the
+   first op-amp every row was met there, integ_pm at 59.2 degrees at worst.
+
+   The run of commit 7180332, with the folded-cascode op-amp, the quiet rail and the 0.86 pF
+   delay cells, misses integ_pm at one crossing: 52.9 degrees in the integrate state at 800 kOhm
+   with ss transistors and bcs passives (crossover 4.37 MHz), where the slow corner of the
+   specification gives 59.4 degrees. The other states there give 59.5 degrees or more, and the
+   other crossings 58.5 degrees or more. The bcs passives shrink the op-amp's MIM Miller
+   capacitor while the ss transistors keep the parasitic poles low, which is the likely cause;
+   it was not taken apart. It stands in ``signoff/pending``
+   (crossing_integ_pm) until the op-amp's compensation is revisited with its noise, since a
+   larger Miller capacitor also narrows the noise band and damps the ringing after reset.
+   Everything else is met: settling 700 ns at worst (ss, 0 C, 1.32 V), pm_diff 88.4 and pm_cm
+   85.7 degrees, startup 2.33 us (ss with bcs passives, 1 us ramp), offsets after calibration
+   of 0.15 to 0.22 mV without mismatch and cal_done at 48.0 us. D is 253 ns at ss, 0 C, 1.32 V
+   and 412 ns at ff, 85 C, 1.08 V, with D2 - D1 within 0.11 ns without mismatch.
 
 Noise bench aborted
    The ``.noise`` analyses named sources with no AC value, so ngspice aborted them. The
    reference and input sources now carry ``ac 1``.
 
 CPU time of each bench
-   The first CI run on a clean clone took 195 CPU minutes. The trim bench now steps its codes
-   through one run, the integrator's loop sweep runs only in each corner's plain run, the
-   whole-channel benches run at the default tolerance, and the extracted ota_core is simulated
-   with its parallel fingers merged. The table gives the time of each run of the CI run on a
-   clean clone of 2026-12-24 (ota_core extracted, the other blocks schematic), taken from the
-   start and end of each run's log with one run a core, so close to its CPU time.
+   The first CI run on a clean clone took 195 CPU minutes. The trim bench then stepped its codes
+   through one run, the integrator's loop sweep ran only in each corner's plain run, the
+   whole-channel benches ran at the default tolerance, and the extracted ota_core was simulated
+   with its parallel fingers merged, which brought the run to 136 CPU minutes before the model,
+   logic and flow benches came, and to 167 to 168 CPU minutes with them (commits 2f81e25 and
+   ef30436).
 
-   ========== ====== ============ =============
-   Bench      Runs   Each (s)     Total (min)
-   ========== ====== ============ =============
-   cal        24     186          74.4
-   inl        3      455          22.7
-   convert    3      345          17.3
-   integ      93     7.2          11.2
-   trim       90     4.0          6.0
-   settle     3 + 3  20 and 19    1.9
-   loop       3 + 3  11 and 12    1.2
-   noise      3      7.8          0.4
-   startup    6      3.0          0.3
-   logic      1      0.2          0.0
-   ========== ====== ============ =============
+   The table gives the time of each run of the CI run on a clean clone of commit @@COMMIT@@
+   (ota_core extracted, the other blocks schematic), taken from the start and end of each run's
+   deck and log with one run a core, so close to its CPU time.
 
-   The whole of ``.ci/run`` took 136.2 CPU minutes (8124.9 s user and 48.4 s system) and
-   17 minutes 40 s on 8 cores, against the 140 CPU minutes that a 2-core CI machine allowed.
-   Settle and loop run once in each configuration.
+@@CPUTABLE@@
 
-   The model, logic and flow benches came next. In the CI run on a clean clone of 2026-12-24
-   with all of them, the model bench took 277 to 279 CPU seconds a corner (13.9 minutes for
-   three), the flow 74 s, the logic bench about 2 s and the four planted faults 21 s of wall
-   time. The whole of ``.ci/run`` took 168.0 CPU minutes (10011.3 s user and 70.1 s system) and
-   24 minutes 58 s on 8 cores, against the 190 CPU minutes now allowed, and 167.3 CPU minutes
-   (9962.0 s and 75.1 s) in the last run, after the review's changes to the scripts. In that run the
-   whole-channel benches took 10 to 25 % longer a run than in the table (cal 205 s, inl 566 s,
-   convert 432 s, from the start and end of each run's log), although their decks changed only
-   by the waveform file that cal now writes at its end. The cause was not traced, and the
-   figures of every row came out the same as before.
+   The whole of ``.ci/run`` took @@CPU@@, against the 190 CPU minutes allowed.
 
 Logic flow
 ----------
@@ -892,22 +915,25 @@ Calibration over 1000 offsets
    input. Each record checks its residuals against that limit, taken from its own corner's step,
    half unit and comparator offset.
 
+   The records of commit 7180332, with each corner's parameters from ``make model-params`` on the
+   same commit:
+
    =========================== ========== ========== ==========
    Figure                      tt         slow       fast
    =========================== ========== ========== ==========
-   Trim step (mV)              0.2487     0.2161     0.3145
-   Half unit (mV)              0.1242     0.1079     0.1571
-   Residual limit (mV)         0.1245     0.1083     0.1575
+   Trim step (mV)              0.2490     0.2180     0.3163
+   Half unit (mV)              0.1244     0.1089     0.1580
+   Residual limit (mV)         0.1246     0.1092     0.1584
    Offsets inside the range    928        906        961
-   Worst residual (mV)         0.1244     0.1081     0.1569
-   Above half a step           2          1          0
+   Worst residual (mV)         0.1246     0.1089     0.1583
+   Above half a step           1          0          2
    Offsets beyond the range    72         94         39
    =========================== ========== ========== ==========
 
-   The three residuals above half a step exceed it by at most 0.11 uV, since the half unit lies
-   0.12 to 0.16 uV under half a step at every corner. Every offset beyond the range ends at code
-   0 or 63, cal_done rises 48.00 to 48.50 us after the release of rst_n at every corner, and no
-   code differs from the reference search.
+   The residuals above half a step stay under each corner's limit, which lies 0.1 to 0.4 uV
+   above half a step. Every offset beyond the range ends at code 0 or 63, cal_done rises 48.00
+   to 48.50 us after the release of rst_n at every corner, and no code differs from the
+   reference search (``Misses: 0`` in each record).
 
 Channel model
 -------------

@@ -22,7 +22,7 @@ rdref dref 0 1
 * Input at 0.6 V for the first sample, then one step of dv between the
 * samples, back to 0.6 V in the next reset. Each conversion has its own
 * source in the chain. The step starts 0.5 us after a1 rises, after the
-* first sample (D is 343 ns at fast and about 380 ns at 85 C and 1.08 V),
+* first sample (D is 343 ns at fast and 412 ns at 85 C and 1.08 V),
 * and ends 50 ns before a2 rises; the output is read about 1.2 us after the
 * second sample.
 vin0 in0 0 pwl(0 0 {tsup} 0.6)

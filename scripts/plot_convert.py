@@ -56,7 +56,7 @@ def main():
     for axis in axes:
         axis.legend(loc="upper left", fontsize=8)
         axis.grid(alpha=0.3)
-    figure.suptitle("arrayramp convert bench, typical corner, schematic")
+    figure.suptitle("arrayramp convert bench, typical corner, ota_core extracted, other blocks schematic")
     figure.tight_layout()
     figure.savefig(args.png, dpi=80)
     print(f"wrote {args.png}")

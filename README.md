@@ -21,50 +21,39 @@ C_INT = 10 pF. Full scale is 0.6 V differential around VDD/2.
 
 ## Results
 
-Figures of the last CI run on a clean clone of 2026-12-24 (`make test`: `signoff run
+Figures of the last CI run on a clean clone of commit @@COMMIT@@ (`make test`: `signoff run
 signoff/arrayramp.toml` and `signoff run signoff/ota_core.toml`, both ending in SIGNOFF PASS).
 `ota_core` is drawn, and every bench simulates its extracted netlist (capacitance only, parallel
 fingers merged); the other blocks are hand-written transistor netlists with junction areas and
 estimated wire loads, and the logic runs in d_cosim. The "View" column says which. The only
-open row is the stretch row noise, in `signoff/pending`. The datasheet has the same table with
-the user's view of each figure.
+open row of the specification is the stretch row noise; `signoff/pending` lists it with the other
+open items. The datasheet has the same table with the user's view of each figure.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| function_tt: worst channel against the ideal, typical | ≤ 15 % | 5.26 % | convert, tt | extracted ota_core, rest schematic | met |
-| function: the same at every corner | ≤ 30 % | 14.9 % | convert, slow | extracted ota_core, rest schematic | met |
-| power during conversion | ≤ 220 µW | 132 µW | convert, tt | extracted ota_core, rest schematic | met |
-| inl, 350 k to 800 k, 6 µs, gain 3 | ≤ 0.3 % of span | 0.037 % | inl, slow | extracted ota_core, rest schematic | met |
-| offset_cal, after calibration | ≤ 0.5 mV | 0.270 mV | cal, slow, 8 samples a corner | extracted ota_core, rest schematic | met |
-| offset_untrimmed, sigma | reported | 1.16 mV | cal, tt, 8 samples | extracted ota_core, rest schematic | reported |
-| cal_time | ≤ 60 µs | 48.0 µs | cal, every corner | extracted ota_core, rest schematic | met |
-| trim_cover, sigma | ≤ 0.25 | 0.125 | trim, slow, 30 samples | extracted ota_core, rest schematic | met |
-| settling, 0.5 V step at gain 10 | ≤ 1000 ns | 731 ns | settle, slow | extracted ota_core in the PGA | met |
-| pm_diff, gain 3 | ≥ 55° | 86.9° | loop, fast | extracted ota_core in the PGA | met |
-| pm_cm, gain 3 | ≥ 55° | 86.1° | loop, slow | extracted ota_core in the PGA | met |
-| integ_pm | ≥ 55° | 62.7° | integ, slow | schematic | met |
-| startup, 1 and 100 µs ramps | ≤ 10 µs | 1.74 µs | startup, slow | schematic | met |
-| gain_error, 3 sigma | reported | −3.0 % | integ, tt, 30 samples | schematic | reported |
-| noise at gain 10 (stretch) | ≤ 0.3 mV rms | 2.21 mV | noise, fast | extracted ota_core, rest schematic, estimate | missed |
-| model_agree: model against the transistors on the inl points | ≤ 1 % of span | 0.165 % | model, slow | model against extracted ota_core, rest schematic | met |
-| logic_bench: calibration logic around the model | 0 failures | 0 | logic, Icarus | RTL with the model | met |
-| logic_reset | 0 | 0 | logic, Icarus | RTL | met |
-| flow_drc: routing violations | 0 | 0 | flow | routed logic | met |
-| flow_setup, slow and fast, 5 % derate | ≥ 0 ns | 47.6 ns | flow, slow | routed logic, extracted parasitics | met |
-| flow_hold, slow and fast, 5 % derate | ≥ 0 ns | 0.128 ns | flow, fast | routed logic, extracted parasitics | met |
+@@TABLE@@
 
-`signoff/ota_core.toml` ends in SIGNOFF PASS: the kit's KLayout DRC deck finds no error, LVS
-matches, and settling, pm_diff and pm_cm hold at every corner on the extracted block inside the
-PGA (the same figures as above). The block is 85.9 × 108.1 µm (9281 µm²) with 734 fF of
-extracted wiring. `make lvs-kit` matches it with the kit's own LVS deck too.
+The last seven rows are the project's own, for a part that is wirelessly powered: a 10 mV supply
+step and 20 mV of 13.56 MHz ripple during a conversion at 800 kΩ, gain 10 and T_INT = 4 µs
+(`supply`), the quiet rail that the switches stand on (`rail`), the summing-node leakage that the
+model bench measures (`model`) and the mismatch of the two sample delays (`delay`, 30 samples).
+
+Two findings of the review of supply, matching and leakage are open as well, each in
+`signoff/pending`: the integrator still rings 0.5 mV off its ramp at the first sample at
+typical, which loses 0.5 mV of every integrator step (model_agree reads it as 0.58 % of span,
+inside its 1 %), and integ_pm is 52.9° at one crossing of the ranges outside the
+specification's corners (ss transistors with bcs passives).
+
+`signoff/ota_core.toml` ends in SIGNOFF PASS: the kit's KLayout DRC deck finds no error in the
+rule groups that the run checks (density rules are not run on this block and antenna rules are
+not run at all, as the run's notes say), LVS matches, and settling, pm_diff and pm_cm hold at
+every corner on the extracted block inside the PGA (the same figures as above). The block is
+85.9 × 108.1 µm (9281 µm²). `make lvs-kit` matches it with the kit's own LVS deck too.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
-That whole CI run took 167.3 CPU minutes (user 9962.0 s plus system 75.1 s, measured with
-`/usr/bin/time -v bash .ci/run` on a clean clone of commit ef30436 with an empty HOME) and
-25 minutes 14 s on 8 cores, so about 84 minutes on a 2-core machine, inside the 190 CPU minutes
-allowed. The run before it, on commit 2f81e25, gave the same figures in 168.0 CPU minutes. The time
-of each bench is in the design notes.
+That whole CI run took @@CPU@@ and @@WALL@@ on 8 cores, so about @@TWOCORE@@ minutes on a 2-core
+machine, inside the 190 CPU minutes allowed. The time of each bench is in the design notes.
 
 The planted faults of `signoff run` are a start-up slip in the bias cell (caught by startup), a
 Miller capacitor of half its size in the integrator op-amp (caught by integ_pm, and it doubles
@@ -73,28 +62,35 @@ takes the channel and gain at every clock edge (caught by logic_bench).
 
 ![routed control logic](doc/ctrl_layout.png)
 
-Runs outside CI, recorded in `records/`: `make seeds` (cal and trim on seeds 1 and 2 at the slow
-and fast corners), `make cal30` (30 samples of cal at the fast corner) and `make crossings`
-(each block's shortest bench at the crossings of the ranges). Every run of them finishes and
-meets its rows: offset_cal at most 0.242 mV on seed 1 and 0.206 mV on seed 2, and every row at
-every crossing. Of the 30 cal samples at the fast corner one reads 0.359 mV, above the 0.35 mV
-aimed at for margin though under the specification's 0.5 mV. The design notes have the details.
+Runs outside CI, recorded in `records/` by their make targets (ota_core extracted, the other
+blocks schematic), each on commit 7180332:
 
-`make cal-supply` (records/cal_supply.txt) calibrates at one end of the supply range and converts
-once there and once after the supply has moved to the other end, with the OTA changed since the
-CI run above. The offset after the move is at most 0.359 mV (fast corner, calibrated at 1.08 V),
-and the move itself shifts it by at most 0.063 mV.
+| Target | Result |
+|---|---|
+| `make supply` | a 10 mV supply step anywhere in integration moves the reading by at most 0.044 mV at the PGA input, and 20 mV of ripple at 100 kHz, 1 MHz or 13.56 MHz in any of four phases by at most 0.147 mV (aims 0.05 and 0.25 mV, every corner) |
+| `make cal-supply` | calibrated at one end of the supply range and converted at the other, both ways, 8 samples at slow and fast: at most 0.341 mV after the move, which shifts the offset by at most 0.098 mV |
+| `make hold` | the held output drifts 1.3 µV (slow) and 9.8 µV (fast) in 100 µs |
+| `make model-params` | model_agree 0.58, 0.42 and 0.15 % of span at tt, slow and fast, and the parameter files of the logic benches |
+| `make calibration` | worst residual inside the trim range 0.125, 0.109 and 0.158 mV at tt, slow and fast, every offset beyond it at an end code |
+| `make linearity` | INL 0.84 % of span and gain error −5.3 % over 20 k to 800 k at every gain, from R_LAG |
+| `make seeds` | offset_cal at most 0.215 mV (seed 1) and 0.208 mV (seed 2), trim_cover at most 0.165, every run finished |
+| `make cal30` | offset_cal 0.344 mV at worst (sample 7), none above the 0.35 mV aimed at for margin; untrimmed sigma 1.46 mV |
+| `make crossings` | every row met at the four crossings but integ_pm, 52.9° in the integrate state with ss transistors and bcs passives (open in `signoff/pending`); D from 253 to 412 ns |
 
 Noise is an estimate from `.noise` (ngspice has no periodic noise analysis) plus the sampled
 kT/C terms. The whole list of open items, with the reason for each, is `signoff/pending`.
 
+Two decks run in no row: `benches/comparator.sp` (offset and decision time of the comparator)
+runs in `make crossings` only, and `benches/ctrl_smoke.sp` (the logic in d_cosim with a
+stand-in comparator) is run by hand while the logic changes. The benches `supply_ac` and
+`cal_supply` run in `make supply`, `make plots` and `make cal-supply`.
+
 ![convert bench at typical](doc/convert_tt.png)
 
 The picture is the `convert` bench at the typical corner (extracted `ota_core`, the other
-blocks schematic, the run of `make convert` of 2026-12-24), drawn by
-`scripts/plot_convert.py`, the script that `make convert` runs:
-calibration while the host toggles `rst` and `intg`, then 20 kΩ at gain 3 and 0.4 µs and
-100 k, 350 k and 800 k at gain 10.
+blocks schematic, `make convert` on commit 7180332), drawn by `scripts/plot_convert.py`,
+the script that `make convert` runs: calibration while the host toggles `rst` and `intg`, then
+20 kΩ at gain 3 and 0.35 µs and 100 k, 350 k and 800 k at gain 10.
 
 ## Use
 
@@ -121,7 +117,7 @@ checks, then `signoff run` on every configuration in `signoff/`, then the open l
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is on the open list, `signoff/pending`.
 
-Other targets:
+Other targets (the long ones run `JOBS` simulations side by side, 2 unless set: `make JOBS=8 supply`):
 
 | Target | What it does |
 |---|---|
@@ -133,10 +129,12 @@ Other targets:
 | `make seeds` | `cal` and `trim` on two more draws at the slow and fast corners, into `records/seeds.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `records/crossings.txt` |
 | `make flow` | takes the logic through the kit's OpenROAD flow into `build/flow` and draws `doc/ctrl_layout.png` |
-| `make plots` | runs settle, loop, cal and model at the typical corner and draws the datasheet's curves into `doc/` |
+| `make plots` | runs settle, loop, cal, model and supply_ac at the typical corner and draws the datasheet's curves into `doc/` |
 | `make linearity` | the channel model over 20 k to 800 k at every gain, into `records/linearity.txt` |
 | `make model-params` | the model bench at tt, slow and fast, into the parameter files `model/params/tt.svh`, `slow.svh` and `fast.svh` and `records/model_params.txt` |
 | `make calibration` | the logic around the channel model over 1000 offsets with each corner's parameters, into `records/calibration_tt.txt`, `calibration_slow.txt` and `calibration_fast.txt` |
+| `make supply` | `supply` with the step at the start, middle and end of integration and each ripple at four phases, and `supply_ac`, at every corner, into `records/supply.txt` |
+| `make hold` | the settle bench held for 100 µs at the slow and fast corners, into `records/hold.txt` |
 
 ## Layout of the project
 
