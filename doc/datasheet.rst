@@ -336,7 +336,7 @@ simulates its extracted netlist with capacitance only.
    :alt: layout of ota_core
 
 The control logic is synthesised and routed by the kit's OpenROAD flow (``make flow``, and the
-flow bench in CI). In the flow bench of the CI run of commit @@COMMIT@@ the block is
+flow bench in CI). In the flow bench of the CI run of commit fc62a15 the block is
 119.6 × 119.6 µm with its power ring and has 187 standard cells besides fill.
 
 .. image:: ctrl_layout.png
@@ -345,7 +345,7 @@ flow bench in CI). In the flow bench of the CI run of commit @@COMMIT@@ the bloc
 Results
 -------
 
-Every figure comes from the last CI run on a clean clone of commit @@COMMIT@@ (``make test``,
+Every figure comes from the last CI run on a clean clone of commit fc62a15 (``make test``,
 which runs ``signoff run`` on ``signoff/arrayramp.toml`` and ``signoff/ota_core.toml``; both end
 in SIGNOFF PASS). The corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, worst-case
 passives) and fast (ff, 1.32 V, 85 °C, best-case passives). In every transistor bench ota_core
@@ -361,9 +361,148 @@ areas and estimated wire loads. The last seven rows are the project's own.
      - Worst
      - Where
      - View and run
-@@DSTABLE@@
+   * - function_tt: worst channel against the ideal, typical
+     - ≤ 15 %
+     - 4.57 %
+     - tt
+     - extracted ota_core, rest schematic, ``convert``
+   * - function: the same at every corner
+     - ≤ 30 %
+     - 10.45 %
+     - fast
+     - extracted ota_core, rest schematic, ``convert``
+   * - power during conversion, typical
+     - ≤ 220 µW
+     - 170.9 µW
+     - tt
+     - extracted ota_core, rest schematic, ``convert``
+   * - inl, 350 k to 800 k, 6 µs, gain 3
+     - ≤ 0.3 % of span
+     - 0.045 %
+     - tt
+     - extracted ota_core, rest schematic, ``inl``
+   * - offset_cal, after calibration
+     - ≤ 0.5 mV
+     - 0.344 mV
+     - fast, 8 samples a corner
+     - extracted ota_core, rest schematic, ``cal``
+   * - offset_untrimmed, sigma
+     - reported
+     - 1.32 mV
+     - fast, 8 samples
+     - extracted ota_core, rest schematic, ``cal``
+   * - cal_time
+     - ≤ 60 µs
+     - 48.0 µs
+     - slow
+     - extracted ota_core, rest schematic, ``cal``
+   * - trim_cover, sigma
+     - ≤ 0.25
+     - 0.106
+     - slow, 30 samples
+     - extracted ota_core, rest schematic, ``trim``
+   * - settling, 0.5 V step at gain 10
+     - ≤ 1000 ns
+     - 771 ns
+     - slow
+     - extracted ota_core in the PGA, ``settle``
+   * - pm_diff, gain 3
+     - ≥ 55°
+     - 87.8°
+     - fast
+     - extracted ota_core in the PGA, ``loop``
+   * - pm_cm, gain 3
+     - ≥ 55°
+     - 85.7°
+     - slow
+     - extracted ota_core in the PGA, ``loop``
+   * - integ_pm
+     - ≥ 55°
+     - 59.4°
+     - slow
+     - schematic, ``integ``
+   * - startup, 1 and 100 µs ramps
+     - ≤ 10 µs
+     - 2.33 µs
+     - slow
+     - schematic, ``startup``
+   * - gain_error, 3 sigma
+     - reported
+     - +2.9 %
+     - slow, 30 samples
+     - schematic, ``integ``
+   * - noise at gain 10 (stretch)
+     - ≤ 0.3 mV rms
+     - 2.04 mV
+     - fast
+     - extracted ota_core, rest schematic, estimate, ``noise``
+   * - model_agree: model against the transistors on the inl points
+     - ≤ 1 % of span
+     - 0.581 %
+     - tt
+     - model against extracted ota_core, rest schematic, ``model``
+   * - logic_bench: calibration logic around the model
+     - 0 failures
+     - 0
+     - Icarus
+     - RTL with the model, ``logic``
+   * - logic_reset
+     - 0
+     - 0
+     - Icarus
+     - RTL, ``logic``
+   * - flow_drc: routing violations
+     - 0
+     - 0
+     - flow
+     - routed logic, ``flow``
+   * - flow_setup, slow and fast, 5 % derate
+     - ≥ 0 ns
+     - 47.6 ns
+     - slow
+     - routed logic, extracted parasitics, ``flow``
+   * - flow_hold, slow and fast, 5 % derate
+     - ≥ 0 ns
+     - 0.128 ns
+     - fast
+     - routed logic, extracted parasitics, ``flow``
+   * - supply_step: 10 mV step in mid-integration, at the PGA input
+     - ≤ 0.05 mV
+     - 0.038 mV
+     - tt
+     - extracted ota_core, rest schematic, ``supply``
+   * - supply_ripple: 20 mV at 13.56 MHz, at the PGA input
+     - ≤ 0.25 mV
+     - 0.083 mV
+     - tt
+     - extracted ota_core, rest schematic, ``supply``
+   * - rail_headroom: VDD less the quiet rail
+     - ≥ 0.15 V
+     - 0.234 V
+     - slow
+     - schematic, ``rail``
+   * - rail_margin: quiet rail over 0.6 V
+     - ≥ 0.2 V
+     - 0.246 V
+     - slow
+     - schematic, ``rail``
+   * - rail_startup, 1 µs supply ramp
+     - ≤ 10 µs
+     - 2.75 µs
+     - slow
+     - schematic, ``rail``
+   * - leakage at the summing node (I_LEAK)
+     - ≤ 600 pA
+     - 309 pA
+     - fast
+     - schematic, ``model``
+   * - delay_match: sigma of D2 − D1
+     - ≤ 1 ns
+     - 0.39 ns
+     - tt, 30 samples
+     - schematic, ``delay``
 
-The noise is not met. Of the @@NOISE@@ mV rms, @@NOISEINT@@ mV is the integrator op-amp's
+The noise is not met. Of the 1.63 to 2.04 mV rms, 1.53 to 1.92 mV is the integrator op-amp's
 broadband noise times the noise gain that the 10 pF sensor pad gives it, and the sampled kT/C
 of the PGA is about 0.4 to 0.5 mV. ngspice has no periodic noise analysis, so the figure is an
 estimate from ``.noise`` of the integrate configuration plus the sampled kT/C terms. The noise

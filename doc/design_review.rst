@@ -59,7 +59,7 @@ First review
      - degrades offset_cal and trim_cover
      - Step at most 0.35 mV at 85 C and half-span at least 5 sigma at 0 C.
      - ``trim`` prints the mid-scale step at every corner with 30 samples, but no row bounds it:
-       at the fast corner it reaches 0.380 mV (validation run of commit 4c4626e), above the
+       at the fast corner it reaches 0.380 mV (CI run of commit fc62a15), above the
        0.35 mV aimed at. The residual that the step leaves is bounded by offset_cal (``cal`` at
        every corner) and trim_cover bounds the half-span.
    * - R6

@@ -500,7 +500,7 @@ Sample delay follows the supply
    with the first delay cells.
 
 Integrator rings into the first sample
-   The validation run of commit 4c4626e (with the loop bench's nodesets, extracted ota_core, the
+   The validation run of commit 94ce676 (the loop bench with its nodesets, extracted ota_core, the
    rest schematic) met every row, but model_agree read 0.58 % of span at tt, against 0.42 % at
    slow and 0.15 % at fast, as a nearly constant 1.5 mV between the transistors and the model at
    every point (0.2267 against 0.2252 V at 800 kOhm). A scratch run of the model's channel deck at
@@ -714,13 +714,36 @@ CPU time of each bench
    logic and flow benches came, and to 167 to 168 CPU minutes with them (commits 2f81e25 and
    ef30436).
 
-   The table gives the time of each run of the CI run on a clean clone of commit @@COMMIT@@
+   The table gives the time of each run of the CI run on a clean clone of commit fc62a15
    (ota_core extracted, the other blocks schematic), taken from the start and end of each run's
    deck and log with one run a core, so close to its CPU time.
 
-@@CPUTABLE@@
+   ==================== ====== ============ =============
+   Bench                Runs   Each (s)     Total (min)
+   ==================== ====== ============ =============
+   cal                  24     204.1        81.6
+   convert              3      434.8        21.7
+   model                3      372.0        18.6
+   inl                  3      270.8        13.5
+   integ                93     7.6          11.8
+   supply               3      220.7        11.0
+   trim                 90     5.1          7.6
+   settle               3      41.5         2.1
+   settle (ota_core)    3      35.0         1.8
+   delay                30     2.9          1.5
+   flow                 1      77.8         1.3
+   loop (ota_core)      3      13.2         0.7
+   loop                 3      13.2         0.7
+   noise                3      5.9          0.3
+   startup              6      2.3          0.2
+   rail                 3      1.6          0.1
+   ==================== ====== ============ =============
 
-   The whole of ``.ci/run`` took @@CPU@@, against the 190 CPU minutes allowed.
+   The model and flow rows are the CPU seconds that those benches print (``dbg_cpu_s``), the
+   others the span of each run's deck and log. The whole of ``.ci/run`` took 177.9 CPU minutes
+   (10602.8 s user and 70.8 s system) and 27 minutes 0 s on 8 cores, against the 190 CPU minutes
+   allowed; the benches above make 174.5 minutes of it, and the script tests, the layout, its
+   extraction and the rule and kit LVS checks most of the rest.
 
 Logic flow
 ----------
@@ -759,8 +782,8 @@ These flow settings mattered:
 * Fill cells without decap cells. A run with decap cells in the fill gave the same KLayout results.
 * The slang front end, which reads the SystemVerilog as it stands.
 
-The figures below come from the routed block with its extracted parasitics (``make flow`` of
-2026-12-24, after the logic learned to see a rise of rst in the first cycle after cal_done).
+The figures below come from the routed block with its extracted parasitics (the flow bench of
+the CI run of commit fc62a15, the same flow as ``make flow``).
 
    ============================================ ========== ==========
    Figure                                       Slow       Fast

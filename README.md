@@ -21,7 +21,7 @@ C_INT = 10 pF. Full scale is 0.6 V differential around VDD/2.
 
 ## Results
 
-Figures of the last CI run on a clean clone of commit @@COMMIT@@ (`make test`: `signoff run
+Figures of the last CI run on a clean clone of commit fc62a15 (`make test`: `signoff run
 signoff/arrayramp.toml` and `signoff run signoff/ota_core.toml`, both ending in SIGNOFF PASS).
 `ota_core` is drawn, and every bench simulates its extracted netlist (capacitance only, parallel
 fingers merged); the other blocks are hand-written transistor netlists with junction areas and
@@ -31,7 +31,34 @@ open items. The datasheet has the same table with the user's view of each figure
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-@@TABLE@@
+| function_tt: worst channel against the ideal, typical | ≤ 15 % | 4.57 % | convert, tt | extracted ota_core, rest schematic | met |
+| function: the same at every corner | ≤ 30 % | 10.45 % | convert, fast | extracted ota_core, rest schematic | met |
+| power during conversion, typical | ≤ 220 µW | 170.9 µW | convert, tt | extracted ota_core, rest schematic | met |
+| inl, 350 k to 800 k, 6 µs, gain 3 | ≤ 0.3 % of span | 0.045 % | inl, tt | extracted ota_core, rest schematic | met |
+| offset_cal, after calibration | ≤ 0.5 mV | 0.344 mV | cal, 8 samples a corner, fast | extracted ota_core, rest schematic | met |
+| offset_untrimmed, sigma | reported | 1.32 mV | cal, 8 samples, fast | extracted ota_core, rest schematic | reported |
+| cal_time | ≤ 60 µs | 48.0 µs | cal, slow | extracted ota_core, rest schematic | met |
+| trim_cover, sigma | ≤ 0.25 | 0.106 | trim, 30 samples, slow | extracted ota_core, rest schematic | met |
+| settling, 0.5 V step at gain 10 | ≤ 1000 ns | 771 ns | settle, slow | extracted ota_core in the PGA | met |
+| pm_diff, gain 3 | ≥ 55° | 87.8° | loop, fast | extracted ota_core in the PGA | met |
+| pm_cm, gain 3 | ≥ 55° | 85.7° | loop, slow | extracted ota_core in the PGA | met |
+| integ_pm | ≥ 55° | 59.4° | integ, slow | schematic | met |
+| startup, 1 and 100 µs ramps | ≤ 10 µs | 2.33 µs | startup, slow | schematic | met |
+| gain_error, 3 sigma | reported | +2.9 % | integ, 30 samples, slow | schematic | reported |
+| noise at gain 10 (stretch) | ≤ 0.3 mV rms | 2.04 mV | noise, fast | extracted ota_core, rest schematic, estimate | missed |
+| model_agree: model against the transistors on the inl points | ≤ 1 % of span | 0.581 % | model, tt | model against extracted ota_core, rest schematic | met |
+| logic_bench: calibration logic around the model | 0 failures | 0 | logic, Icarus | RTL with the model | met |
+| logic_reset | 0 | 0 | logic, Icarus | RTL | met |
+| flow_drc: routing violations | 0 | 0 | flow | routed logic | met |
+| flow_setup, slow and fast, 5 % derate | ≥ 0 ns | 47.6 ns | flow, slow | routed logic, extracted parasitics | met |
+| flow_hold, slow and fast, 5 % derate | ≥ 0 ns | 0.128 ns | flow, fast | routed logic, extracted parasitics | met |
+| supply_step: 10 mV step in mid-integration, at the PGA input | ≤ 0.05 mV | 0.038 mV | supply, tt | extracted ota_core, rest schematic | met |
+| supply_ripple: 20 mV at 13.56 MHz, at the PGA input | ≤ 0.25 mV | 0.083 mV | supply, tt | extracted ota_core, rest schematic | met |
+| rail_headroom: VDD less the quiet rail | ≥ 0.15 V | 0.234 V | rail, slow | schematic | met |
+| rail_margin: quiet rail over 0.6 V | ≥ 0.2 V | 0.246 V | rail, slow | schematic | met |
+| rail_startup, 1 µs supply ramp | ≤ 10 µs | 2.75 µs | rail, slow | schematic | met |
+| leakage at the summing node (I_LEAK) | ≤ 600 pA | 309 pA | model, fast | schematic | met |
+| delay_match: sigma of D2 − D1 | ≤ 1 ns | 0.39 ns | delay, 30 samples, tt | schematic | met |
 
 The last seven rows are the project's own, for a part that is wirelessly powered: a 10 mV supply
 step and 20 mV of 13.56 MHz ripple during a conversion at 800 kΩ, gain 10 and T_INT = 4 µs
@@ -52,8 +79,10 @@ every corner on the extracted block inside the PGA (the same figures as above). 
 
 ![ota_core layout](doc/ota_core_layout.png)
 
-That whole CI run took @@CPU@@ and @@WALL@@ on 8 cores, so about @@TWOCORE@@ minutes on a 2-core
-machine, inside the 190 CPU minutes allowed. The time of each bench is in the design notes.
+That whole CI run took 177.9 CPU minutes (user 10602.8 s plus system 70.8 s, measured with
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit fc62a15 with an empty HOME) and
+27 minutes 0 s on 8 cores, so about 89 minutes on a 2-core machine, inside the 190 CPU minutes
+allowed. The time of each bench is in the design notes.
 
 The planted faults of `signoff run` are a start-up slip in the bias cell (caught by startup), a
 Miller capacitor of half its size in the integrator op-amp (caught by integ_pm, and it doubles
