@@ -30,17 +30,21 @@ differential around VDD/2. You must choose T_INT so that the integrator step
 until the second sample, a delay D after ``intg`` falls (300 ns at typical, 343 ns at fast
 and 412 ns at 85 °C and 1.08 V), so its output rises by S·(T_INT + D) in all, where
 S = (V_CM,INT − V_SENSE)/(R·C_INT). Keep that under 0.35 V: at 1.08 V the integrator's gain
-holds to about 0.95 V, 0.35 V above its start. With the board references at 0.6 V and 0.5 V,
-100 mV lies across the sensor, and 6 µs reads 350 to 800 kΩ at gain 3. At 20 kΩ and gain 3,
-T_INT = 0.35 µs gives 0.56 V at the fast corner (convert bench) and an integrator rise of
-0.33 V at typical and 0.30 V at slow; over the whole range of supply, temperature and C_INT
-(9 pF at 85 °C and 1.08 V, where D is 412 ns) use 0.2 µs, which keeps the rise under 0.35 V
-everywhere and weighs the delays' mismatch a little more (see the gain error below).
+holds to about 0.95 V, 0.35 V above its start (its open-loop gain is 6 dB under its peak at
+0.951 V at the slow corner, a schematic run of the op-amp alone in the design notes). With the
+board references at 0.6 V and 0.5 V, 100 mV lies across the sensor, and 6 µs reads 350 to
+800 kΩ at gain 3. At 20 kΩ and gain 3, T_INT = 0.35 µs gives 0.56 V at the fast corner (the
+convert bench of the CI run of commit fc62a15, which reads 20 kΩ within 6.7 % at every
+corner) and, by S·(T_INT + D), an integrator rise of 0.33 V at typical and 0.30 V at slow.
+Over the whole range of supply, temperature and C_INT (9 pF at 85 °C and 1.08 V, where D is
+412 ns in ``make crossings``) the same sum gives 0.2 µs, which keeps the rise under 0.35 V
+everywhere and weighs the delays' mismatch a little more (see the gain error below); no bench
+has converted at that crossing.
 
 C_INT is a MIM capacitor of the kit, so its process spread scales the output (about 11 pF at the
 slow cap corner and 9 pF at the fast one). The integrator's finite gain-bandwidth adds about
-1.2 kΩ in series with the sensor, which reads 20 kΩ about 6 % low and 800 kΩ 0.15 % low (the
-model's parameters at typical). The function rows below include both, and the convert bench of
+1.1 kΩ in series with the sensor, which reads 20 kΩ about 5.5 % low and 800 kΩ 0.14 % low (the
+model's parameters at typical, ``make model-params`` on commit 7180332). The function rows below include both, and the convert bench of
 the same CI run reads its worst channel 4.6 % off at typical.
 
 Power during conversion (convert bench, transistors, the CI run of the results below): 170.9 µW
@@ -245,8 +249,9 @@ Sample delays and the gain error against T_INT
 
    The integrator's offset adds a gain error of its own (the gain_error row, ±2.9 % at 3 sigma
    at 100 mV across the sensor), and R_LAG one that grows as R falls (see the channel model).
-   Both delays shorten as the supply rises, by 0.157 ns per millivolt (delay bench, fast
-   corner), so a supply step between the two samples changes T_INT by that much.
+   Both delays shorten as the supply rises, by 0.22 ns per millivolt (delay bench at the fast
+   corner with VDD at 1.31 and 1.33 V, no mismatch, commit c582223), so a 10 mV supply step
+   between the two samples shortens T_INT by about 2.2 ns, 0.056 % at 4 µs.
 
 Leakage at the summing node
    The model bench measures the current that leaves the summing node during integration

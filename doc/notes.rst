@@ -495,9 +495,11 @@ Integrator still ringing at the first sample
 
 Sample delay follows the supply
    The stack's gate is at VDD, so D falls by 0.157 ns for each millivolt of supply (delay bench,
-   fast corner, 1.31 to 1.33 V). A 10 mV step between the samples shortens T_INT by about
-   1.6 ns, 0.04 % at 4 us, which is about half of the supply step's error at the fast corner
-   with the first delay cells.
+   fast corner, 1.31 to 1.33 V, cells with the 8 um ramp capacitor). A 10 mV step between the
+   samples shortens T_INT by about 1.6 ns, 0.04 % at 4 us, which is about half of the supply
+   step's error at the fast corner with the first delay cells. With the 0.86 pF capacitor the
+   same run gives 0.22 ns per millivolt (344.8 ns at 1.31 V, 340.4 ns at 1.33 V, commit
+   c582223), 2.2 ns or 0.056 % at 4 us for a 10 mV step; the supply rows include it.
 
 Integrator rings into the first sample
    The validation run of commit 94ce676 (the loop bench with its nodesets, extracted ota_core, the
