@@ -36,10 +36,10 @@ board references at 0.6 V and 0.5 V, 100 mV lies across the sensor, and 6 µs re
 800 kΩ at gain 3. At 20 kΩ and gain 3, T_INT = 0.35 µs gives 0.56 V at the fast corner (the
 convert bench of the CI run of commit fc62a15, which reads 20 kΩ within 6.7 % at every
 corner) and, by S·(T_INT + D), an integrator rise of 0.33 V at typical and 0.30 V at slow.
-Over the whole range of supply, temperature and C_INT (9 pF at 85 °C and 1.08 V, where D is
-412 ns in ``make crossings``) the same sum gives 0.2 µs, which keeps the rise under 0.35 V
-everywhere and weighs the delays' mismatch a little more (see the gain error below); no bench
-has converted at that crossing.
+At 20 kΩ, keep T_INT at 0.35 µs. A shorter T_INT reads high, because the integrator's output
+lags its ramp at the first sample while both C1 banks load it, and catches up before the second.
+At the slow corner 0.2 µs fails. With C_INT at 9 pF at 85 °C and 1.08 V, the rise at 0.35 µs is
+above 0.35 V, and no bench has converted there.
 
 C_INT is a MIM capacitor of the kit, so its process spread scales the output (about 11 pF at the
 slow cap corner and 9 pF at the fast one). The integrator's finite gain-bandwidth adds about
@@ -56,9 +56,10 @@ The held output carries the PGA's own offset as (1 + G)·V_OS, with V_OS the OTA
 after calibration (at most 0.5 mV, and under 0.35 mV in every run of the results): up to
 5.5 mV at gain 10. The integrator's offset cancels in the two samples, but the integrator still
 rings after its reset opens, and at the first sample (D after the fall of ``rst``) it is about
-0.5 mV off its ramp at typical (less at slow and fast). That 0.5 mV of every integrator step is
-lost, a fixed error of 1 % of the smallest 50 mV step, which the model bench reads as 0.58 % of
-span at typical against the model; it is open in ``signoff/pending``.
+0.5 mV off its ramp at typical (less at slow and fast at 800 kΩ, and far more at 20 kΩ at
+the slow corner). That 0.5 mV of every integrator step is lost, a fixed error of 1 % of the
+smallest 50 mV step, which the model bench reads as 0.58 % of span at typical against the
+model; it is open in ``signoff/pending``.
 
 Pinout
 ------
@@ -246,6 +247,8 @@ Sample delays and the gain error against T_INT
    4 µs      0.010 %      0.029 %
    6 µs      0.0065 %     0.020 %
    ========= ============ ============
+
+   At 20 kΩ, a T_INT under 0.35 µs also moves the gain (see the transfer function).
 
    The integrator's offset adds a gain error of its own (the gain_error row, ±2.9 % at 3 sigma
    at 100 mV across the sensor), and R_LAG one that grows as R falls (see the channel model).

@@ -315,6 +315,12 @@ moved.
      - Open, with the op-amp's compensation in the issue on output noise
        (``signoff/pending``).
      - ``make crossings`` (records/crossings.txt)
+   * - S9
+     - 20 kOhm, slow corner: T_INT of 0.2 us reads 17.8 % high; the integrator lags its ramp at
+       the first sample while both C1 banks load it.
+     - false datasheet guidance
+     - Datasheet keeps 0.35 us at 20 kOhm.
+     - ``convert`` (0.35 us)
 
 Model and logic
 ---------------

@@ -527,8 +527,8 @@ Integrator rings into the first sample
    The 40 um capacitor removes the error, but the integrator runs on through D after the fall of
    intg, so its output at the second sample is S (T_INT + D) above its start. At 20 kOhm (S = 0.5
    V/us) and T_INT = 0.35 us, D = 470 ns takes it to about 1.01 V at tt, past the swing where
-   its gain holds (about 0.95 V), and T_INT would have to fall to about 0.2 us, where the
-   delays' mismatch weighs twice as much. The 24 um capacitor is kept, and the error stands in
+   its gain holds (about 0.95 V), and T_INT would have to fall to about 0.2 us, which reads
+   20 kOhm high at the slow corner (see the datasheet's transfer function). The 24 um capacitor is kept, and the error stands in
    ``signoff/pending`` (first_sample_ringing) until the reset transient itself is mended with
    the integrator op-amp. The model's PGA block now steps its input 0.5 us after a1 instead of
    0.38 us: with the 30 um capacitor the step came before the first sample at the fast corner
@@ -812,7 +812,7 @@ of it. The worst hold slack is the state register's path to itself at the fast c
 int_rst, a1 and a2 follow rst and intg through 0.4 ns (fast) to 1.3 ns (slow) of gates, the hold
 delay cells included, and the rst and intg paths differ by up to 0.25 ns (OpenSTA, without the
 derate). The whole-channel benches simulate the logic in d_cosim with no delay, so they leave this
-out. It is about 0.1 % of the shortest integration time (0.2 us).
+out. It is about 0.07 % of the shortest integration time (0.35 us, at 20 kOhm).
 
 The script takes 76 to 94 CPU seconds (user plus system time of its child processes, in four
 runs) and about 75 s on two threads. The flow's own LVS target fails as installed, so the routed
