@@ -82,7 +82,11 @@ every corner on the extracted block inside the PGA (the same figures as above). 
 That whole CI run took 177.9 CPU minutes (user 10602.8 s plus system 70.8 s, measured with
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit fc62a15 with an empty HOME) and
 27 minutes 0 s on 8 cores, so about 89 minutes on a 2-core machine, inside the 190 CPU minutes
-allowed. The time of each bench is in the design notes.
+allowed. The time of each bench is in the design notes. The CI run on a clean clone of commit
+d3f3767, whose benches and figures are the same (the commits between change documents only),
+took 200.2 CPU minutes (user 11927.9 s plus system 82.0 s) and 30 minutes 46 s on 8 cores, over
+those 190 minutes: each of its 24 calibration runs took 238 s against 204 s. On a 2-core machine
+that is about 100 minutes, inside CI's 120.
 
 The planted faults of `signoff run` are a start-up slip in the bias cell (caught by startup), a
 Miller capacitor of half its size in the integrator op-amp (caught by integ_pm, and it doubles
