@@ -316,11 +316,11 @@ moved.
        (``signoff/pending``).
      - ``make crossings`` (records/crossings.txt)
    * - S9
-     - 20 kOhm, slow corner: T_INT of 0.2 us reads 17.8 % high; the integrator lags its ramp at
+     - 20 kOhm, slow corner: a T_INT under 0.35 us reads high; the integrator lags its ramp at
        the first sample while both C1 banks load it.
      - false datasheet guidance
      - Datasheet keeps 0.35 us at 20 kOhm.
-     - ``convert`` (0.35 us)
+     - ``convert``, at 0.35 us only
 
 Model and logic
 ---------------

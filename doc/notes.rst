@@ -528,11 +528,11 @@ Integrator rings into the first sample
    intg, so its output at the second sample is S (T_INT + D) above its start. At 20 kOhm (S = 0.5
    V/us) and T_INT = 0.35 us, D = 470 ns takes it to about 1.01 V at tt, past the swing where
    its gain holds (about 0.95 V), and T_INT would have to fall to about 0.2 us, which reads
-   20 kOhm high at the slow corner (see the datasheet's transfer function). The 24 um capacitor is kept, and the error stands in
-   ``signoff/pending`` (first_sample_ringing) until the reset transient itself is mended with
-   the integrator op-amp. The model's PGA block now steps its input 0.5 us after a1 instead of
-   0.38 us: with the 30 um capacitor the step came before the first sample at the fast corner
-   and read GAIN0 as 2.83.
+   20 kOhm high at the slow corner (see the datasheet's transfer function). The 24 um capacitor
+   is kept, and the error stands in ``signoff/pending`` (first_sample_ringing) until the reset
+   transient itself is mended with the integrator op-amp. The model's PGA block now steps its
+   input 0.5 us after a1 instead of 0.38 us: with the 30 um capacitor the step came before the
+   first sample at the fast corner and read GAIN0 as 2.83.
 
 Logic
 -----
